@@ -1,0 +1,30 @@
+# Nantrode make targets
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+CONFIG := signoff/nantrode.toml
+
+.PHONY: all transfer test lut size signoff bench clean
+
+# main job: the transfer curve at typical
+all: transfer
+
+transfer:
+	signoff sim $(CONFIG) transfer --corner typical
+
+# one bench at one corner while designing, e.g. make bench BENCH=a1_loop CORNER=slow_cold
+BENCH ?= transfer
+CORNER ?= typical
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test:
+	tclsh tests/run_tests.tcl
+
+signoff:
+	signoff run $(CONFIG)
+
+include sizing/sizing.mk
+
+clean:
+	rm -rf build

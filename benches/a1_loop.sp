@@ -1,0 +1,34 @@
+* Nantrode A1 loop gain, broken in series with A1's re input
+.include netlist/nantrode.spice
+.include benches/cell.spice
+.param rct=9.9e6 rcnt=20k
+vdd vdd 0 {vdd}
+ibias vdd ibias 250n
+.include benches/fixture.spice
+
+.control
+save re s
+
+* vre_lead injects between the cell's solution point and A1's gate input,
+* which loads it with a gate alone, so one voltage injection is exact
+foreach r 9.9e6 2.47e6 1.1e6 545e3 245e3 122.6e3
+  alterparam rct = $r
+  reset
+  ac dec 40 0.01 100meg
+  let loop = -v(s) / v(re)
+  let loop_db = db(loop)
+  let loop_phase = cph(loop) * 180 / pi
+  let dc_gain = loop_db[0]
+  meas ac crossover when loop_db=0 fall=1
+  meas ac phase_at_crossover find loop_phase at=crossover
+  let margin = 180 + phase_at_crossover
+  if dc_gain gt 20
+    echo "phase_margin_deg = $&margin"
+    echo "crossover_hz = $&crossover"
+  else
+    echo "a1_loop: low-frequency loop gain only $&dc_gain dB at Rct $r"
+  end
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,72 @@
+* Nantrode A2 loop gain, broken at out with Rf, Cf, sum and 2 pF in place
+.include benches/cell.spice
+.param rct=9.9e6 rcnt=20k
+vdd vdd 0 {vdd}
+
+* The blocks are wired as in the top, except that A2's output stage (out)
+* and its feedback end (fb, with Rf, Cf and the 2 pF load) meet through the
+* injection sources. Two copies run side by side, one with the voltage
+* injected and one with the current, for Middlebrook's double injection.
+.subckt a2_harness vdd ibias vinject_ac=1 iinject_ac=0
+vwe we_src 0 1.0
+xcell we_src we s ce cell rct={rct} rcnt={rcnt}
+vsetpoint setpoint_src 0 0.4
+rsetpoint setpoint_src setpoint 1k
+vref_tia tia_src 0 0.3
+rref_tia tia_src vref_tia 1k
+rbias vdd ibias 100meg
+
+xmirror ce sum gate vcas 0 sense_mirror
+xa1 s setpoint gate vm ib_a1 vdd 0 control_amp
+xa2 sum vref_tia out fb ib_a2 vdd 0 tia_amp
+xbias ibias gate vcas vm ib_a1 ib_a2 vdd 0 bias
+xwire_gate gate 0 cparasitic c=60f
+xwire_vcas vcas 0 cparasitic c=30f
+xwire_vm vm 0 cparasitic c=30f
+xwire_sum sum 0 cparasitic c=30f
+xwire_out fb 0 cparasitic c=40f
+xwire_ce ce 0 cparasitic c=30f
+xwire_re s 0 cparasitic c=30f
+xwire_ib_a1 ib_a1 0 cparasitic c=20f
+xwire_ib_a2 ib_a2 0 cparasitic c=20f
+cload fb 0 2p
+
+vinject fb out dc 0 ac {vinject_ac}
+iinject 0 fb dc 0 ac {iinject_ac}
+.ends a2_harness
+
+ibias_v vdd ibias_v 250n
+ibias_i vdd ibias_i 250n
+xvoltage vdd ibias_v a2_harness vinject_ac=1 iinject_ac=0
+xcurrent vdd ibias_i a2_harness vinject_ac=0 iinject_ac=1
+
+.control
+save xvoltage.out xvoltage.fb v.xcurrent.vinject#branch
+
+foreach r 9.9e6 122.6e3
+  alterparam rct = $r
+  reset
+  ac dec 40 1 1g
+
+  * tv from the voltage copy; ti from the current copy, where the driver
+  * returns -i(vinject) and the load takes that plus the 1 A injected
+  let tv = -v(xvoltage.out) / v(xvoltage.fb)
+  let returned = -i(v.xcurrent.vinject)
+  let ti = -returned / (returned + 1)
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_phase = cph(loop) * 180 / pi
+  let dc_gain = loop_db[0]
+  meas ac crossover when loop_db=0 fall=1
+  meas ac phase_at_crossover find loop_phase at=crossover
+  let margin = 180 + phase_at_crossover
+  if dc_gain gt 40
+    echo "phase_margin_deg = $&margin"
+    echo "unity_gain_hz = $&crossover"
+  else
+    echo "a2_loop: low-frequency loop gain only $&dc_gain dB at Rct $r"
+  end
+  destroy all
+end
+.endc
+.end

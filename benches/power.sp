@@ -1,0 +1,24 @@
+* Nantrode quiescent power at 60.6 nA, from a transient
+.include netlist/nantrode.spice
+.include benches/cell.spice
+.param rct=9.9e6 rcnt=20k
+vdd vdd 0 {vdd}
+ibias vdd ibias 250n
+.include benches/fixture.spice
+
+.control
+save vdd vdd#branch @n.xdut.xmirror.xmc2.nsg13_lv_nmos[ids]
+tran 10u 3m
+meas tran supply avg vdd#branch from=2m to=3m
+meas tran supply_v avg v(vdd) from=2m to=3m
+meas tran copy avg @n.xdut.xmirror.xmc2.nsg13_lv_nmos[ids] from=2m to=3m
+let quiescent = (-supply - copy) * supply_v * 1e6
+let copy_na = copy * 1e9
+if copy gt 0
+  echo "quiescent_uw = $&quiescent"
+  echo "copy_na = $&copy_na"
+else
+  echo "power: copy current not found"
+end
+.endc
+.end

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading it against the
+specification and working concrete cases through it by hand. Each row below
+is a fault that the review could show, with its failing case, how bad it was,
+what we changed, and the bench, row or planted fault that would show it again.
+Rows 11 and 12 came later: row 11 from the lookup-table checks before sizing,
+row 12 from a second reading of the plan's verification section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - 1
+     - A2 built as a pMOS pair on an nMOS mirror cannot drive a pMOS
+       common-source output. Its first-stage output stays below
+       0.3 V + Vsg - Vdsat while the output gate needs vdd - Vsg, so out
+       rails and sum is lost.
+     - blocks
+     - A2's first stage is a pMOS-input folded cascode, whose output sits
+       near vdd - Vsg and drives a class-A pMOS output.
+     - transfer and a2_loop at every corner, quiescent_power
+   * - 2
+     - M1 and M2 at 350 um2 give a 3 sigma copy error near 2.5 % at
+       60.6 nA, where gm/ID is 28 to 30, so 30 seeds pass or fail by the
+       draw.
+     - blocks
+     - M1 and M2 at 676 um2 each, in four equal fingers for a common
+       centroid.
+     - mismatch bench, copy_mismatch_low and copy_mismatch_high
+   * - 3
+     - With Rl in rhigh, K and Rl both rise at slow_cold, so A1's output
+       pole against the gate load falls under the crossover and the margin
+       drops to 42 to 48 deg at 4.895 uA.
+     - blocks
+     - Rl is rppd. The gate load no longer hangs on Rl at all, because A1
+       drives the gate through the current-mode driver of row 11.
+     - a1_loop at every corner, planted fault a1_rl_tenfold
+   * - 4
+     - A loop break at the gate node sees comparable source and load
+       impedances, so a single injection hides the Rl Cg pole and reads
+       about 100 deg where the loop has 45.
+     - blocks verification
+     - a1_loop injects in series with A1's re input, which is loaded by a
+       gate alone. A planted fault with Rl ten times too large must fail
+       a1_phase_margin.
+     - a1_loop, planted fault a1_rl_tenfold
+   * - 5
+     - A1 is proportional, so the regulation error is the drive swing over
+       K. At fast_hot K is lowest and the error was estimated at 8.5 to
+       11 mV.
+     - costs margin
+     - K near 40 and vm from a replica of the gate driver at the middle of
+       the range, input pair of 128 um2 per side for a small offset.
+     - potential at every corner, potential_mismatch_low and
+       potential_mismatch_high
+   * - 6
+     - A1's output cannot reach the gate voltage that M1 needs at 60.6 nA
+       and fast_hot.
+     - blocks
+     - Checked with the lookup tables before sizing, and found worse than
+       the plan thought (row 11).
+     - transfer at fast_hot, startup
+   * - 7
+     - Rf against the sum node capacitance puts a pole at 2 to 4 MHz in A2's
+       feedback, costing 7 to 13 deg.
+     - costs margin
+     - Cf across Rf cancels it. a2_loop breaks the loop at out with Rf, Cf,
+       the sum node and 2 pF in place.
+     - a2_loop at both currents and every corner
+   * - 8
+     - With 20 um2 input devices A1's noise through the 16 kOhm cell at
+       1 kHz is 0.35 nA, and the mirror adds 0.34 nA.
+     - minor
+     - Large input devices and the 676 um2 mirror. The 0.3 nA stretch row is
+       not expected to hold.
+     - noise at every corner
+   * - 9
+     - With a fixed vcas the copy cascode MC2 nearly leaves saturation at
+       60.6 nA, because the cascode's Vgs falls about 0.15 V over the range.
+     - minor
+     - vcas tracks the sense current: a 1:8 replica of M1 feeds a dense
+       diode, which holds M1's drain between 0.1 and 0.2 V over the range.
+     - transfer, copy_error_low
+   * - 10
+     - The bias line was undercounted at 1.2 uA.
+     - minor
+     - Budget recounted. The quiescent_power row carries it.
+     - power
+   * - 11
+     - The kit's long nMOS has a low threshold. For M1 at W/L = 12 the gate
+       needs about -0.1 V at 60.6 nA and fast_hot, and even at W/L = 1 it
+       needs 8 mV. Neither direct drive (floor about 0.24 V) nor an nMOS
+       follower (its sink needs a saturation voltage) gets there.
+     - blocks
+     - M1 at W/L = 1 keeps its leakage at VGS = 0 under 60.6 nA. A1 drives a
+       pMOS transconductor into a diode-connected 1:8 replica of M1, so the
+       gate sits wherever M1 needs it, down to 0 V. The loop gain keeps the
+       form K gm1 Zwe, and the driver's pole moves with the crossover.
+     - transfer at fast_hot, a1_loop, startup
+   * - 12
+     - Copy error was defined as a signed ratio less one with only an upper
+       limit. A copy that collapses by 5 % at fast_hot would read -5 % and
+       pass the 2 % row.
+     - blocks verification
+     - Copy error is Icopy/Isensor - 1. The transfer and compliance benches
+       print its magnitude, the mismatch bench keeps the sign because its
+       rows are two-sided.
+     - transfer, compliance, mismatch

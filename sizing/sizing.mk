@@ -1,0 +1,15 @@
+# gm/ID tables and device sizing
+
+# The tables are always built for the IHP kit, whatever PDK the shell exports.
+SIZING_KIT := ihp-sg13g2
+LUT_DIR := build/lut
+LUT_STAMP := $(LUT_DIR)/stamp
+
+lut: $(LUT_STAMP)
+
+$(LUT_STAMP): sizing/lut.tcl sizing/lut_lib.tcl
+	tclsh sizing/lut.tcl --kit $(SIZING_KIT) --out $(LUT_DIR)
+
+size: lut
+	tclsh sizing/size.tcl --kit $(SIZING_KIT) --lut $(LUT_DIR) sizing/choices.tcl
+	tclsh sizing/drive_check.tcl --kit $(SIZING_KIT) --lut $(LUT_DIR)
