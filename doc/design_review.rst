@@ -6,7 +6,10 @@ specification and working concrete cases through it by hand. Each row below
 is a fault that the review could show, with its failing case, how bad it was,
 what we changed, and the bench, row or planted fault that would show it again.
 Rows 11 and 12 came later: row 11 from the lookup-table checks before sizing,
-row 12 from a second reading of the plan's verification section.
+row 12 from a second reading of the plan's verification section. Rows 13 to
+16 come from a review of the changed plan (rows 9 and 11) by calculation
+from the lookup tables, with no simulation, by a reviewer who had only the
+specification and the plan.
 
 .. list-table::
    :header-rows: 1
@@ -113,3 +116,36 @@ row 12 from a second reading of the plan's verification section.
        print its magnitude, the mismatch bench keeps the sign because its
        rows are two-sided.
      - transfer, compliance, mismatch
+   * - 13
+     - At fast_hot and 60.6 nA the replica diode has only 27 mV across it and
+       the transconductor carries about 5 nA, with a VSG of 0.2 V. The drive
+       node must reach vdd - 0.2 V, above the ceiling of A1's cascoded pMOS
+       load (vdd - 0.21 to 0.25 V). Simulation confirmed it: the output
+       cascode had 7 mV across it and K fell from 37 to 17.
+     - blocks at fast_hot
+     - A1's load is a plain pMOS mirror with a Vdsat of 0.12 V. K at
+       fast_hot is now 31 to 36 over the range, 30 to 34 at 1.08 V.
+     - transfer and a1_loop at fast_hot, potential
+   * - 14
+     - M1 sits at a VDS near 0.1 V at 60.6 nA, on the steep part of its
+       curve, and the 0.1 V between ce and sum moves MC1's source about
+       2 mV above MC2's. The copy error at 60.6 nA was 0.3 to 0.6 %.
+     - costs margin
+     - Cascodes at L = 8 um. Copy error at 60.6 nA is now 0.12 % typical
+       and 0.13 % fast_hot.
+     - transfer, copy_error_low and its stretch row
+   * - 15
+     - A2's output device has 0.13 V across it at out = 0.95 V and
+       slow_cold, so its gain is only about 13, and the first stage must
+       supply the rest of A2's open-loop gain of 300.
+     - minor
+     - None needed. A2's open-loop gain there is about 7300 from a block
+       simulation, and the nonlinearity row holds with margin.
+     - transfer at slow_cold, nonlinearity
+   * - 16
+     - The plan quoted the gate load as 13 pF and K as 40, where the tables
+       give 3.1 to 10.7 pF over the range and K of 29 to 36.
+     - minor
+     - The datasheet takes these figures from the sizing tables and the
+       benches.
+     - make size, a1_loop

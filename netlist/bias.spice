@@ -15,10 +15,10 @@ xpvm vm vm vdd vdd sg13_lv_pmos w=3.68u l=4u ng=4
 * tracking cascode gate
 * a 1:8 replica of M1 copies the sense current, and a dense diode turns it into
 * vcas, so M1's drain stays near 4 UT at 60.6 nA and at 4.895 uA alike
-xm3a p3 gate m3b vss sg13_lv_nmos w=3.25u l=8.66u
-xm3b m3b gate m3c vss sg13_lv_nmos w=3.25u l=8.66u
-xm3c m3c gate vss vss sg13_lv_nmos w=3.25u l=8.66u
+xm3a p3 gate m3b vss sg13_lv_nmos w=4.5u l=8.66u
+xm3b m3b gate m3c vss sg13_lv_nmos w=4.5u l=8.66u
+xm3c m3c gate vss vss sg13_lv_nmos w=4.5u l=8.66u
 xp3 p3 p3 vdd vdd sg13_lv_pmos w=2u l=2u
 xp4 vcas p3 vdd vdd sg13_lv_pmos w=2u l=2u
-xmc5 vcas vcas vss vss sg13_lv_nmos w=0.3u l=4u
+xmc5 vcas vcas vss vss sg13_lv_nmos w=0.3u l=8u
 .ends bias

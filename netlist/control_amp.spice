@@ -8,8 +8,6 @@ xpn nb ib vdd vdd sg13_lv_pmos w=2u l=4u
 xnb nb nb vss vss sg13_lv_nmos w=1u l=4u
 xpcb vcn ib vdd vdd sg13_lv_pmos w=2u l=4u
 xncb vcn vcn vss vss sg13_lv_nmos w=0.25u l=10u
-xnpb vcp nb vss vss sg13_lv_nmos w=1u l=4u
-xppb vcp vcp vdd vdd sg13_lv_pmos w=0.25u l=10u
 
 * tail and input pair
 * 2 uA tail, eight 250 nA units
@@ -26,10 +24,12 @@ xn2 f2 nb vss vss sg13_lv_nmos w=6u l=4u ng=6
 * folded cascode, 0.5 uA each side
 xnc1 x1 vcn f1 vss sg13_lv_nmos w=4u l=1u
 xnc2 drive vcn f2 vss sg13_lv_nmos w=4u l=1u
-xpc1 x1 vcp y1 vdd sg13_lv_pmos w=4u l=1u
-xpc2 drive vcp y2 vdd sg13_lv_pmos w=4u l=1u
-xpl1 y1 x1 vdd vdd sg13_lv_pmos w=2u l=4u
-xpl2 y2 x1 vdd vdd sg13_lv_pmos w=2u l=4u
+
+* plain pMOS mirror load, uncascoded so that the drive node can rise to
+* vdd - 0.12 V, where the transconductor sets 60.6 nA at fast_hot. Its
+* 70 MOhm output resistance is far above Rl. gm/ID 17 for a low Vdsat.
+xpl1 x1 x1 vdd vdd sg13_lv_pmos w=8u l=4u ng=2
+xpl2 drive x1 vdd vdd sg13_lv_pmos w=8u l=4u ng=2
 
 * load resistor to vm
 * Rl in rppd sets K = gm Rl near 40, rppd because its spread is small
@@ -39,7 +39,7 @@ xrl drive vm vss rppd w=0.5u l=190u b=15
 * the diode is a 1:8 replica of M1, so the gate sits wherever M1 needs it,
 * down to 0 V at fast_hot, which no amplifier output could reach
 xpd gate drive vdd vdd sg13_lv_pmos w=1u l=4u
-xmda gate gate mdb vss sg13_lv_nmos w=3.25u l=8.66u
-xmdb mdb gate mdc vss sg13_lv_nmos w=3.25u l=8.66u
-xmdc mdc gate vss vss sg13_lv_nmos w=3.25u l=8.66u
+xmda gate gate mdb vss sg13_lv_nmos w=4.5u l=8.66u
+xmdb mdb gate mdc vss sg13_lv_nmos w=4.5u l=8.66u
+xmdc mdc gate vss vss sg13_lv_nmos w=4.5u l=8.66u
 .ends control_amp
