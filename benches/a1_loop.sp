@@ -16,15 +16,14 @@ foreach r 9.9e6 2.47e6 1.1e6 545e3 245e3 122.6e3
   reset
   ac dec 40 0.01 100meg
   let loop = -v(s) / v(re)
-  let loop_db = db(loop)
-  let loop_phase = cph(loop) * 180 / pi
-  let dc_gain = loop_db[0]
-  meas ac crossover when loop_db=0 fall=1
-  meas ac phase_at_crossover find loop_phase at=crossover
-  let margin = 180 + phase_at_crossover
+  let dc_gain = db(loop[0])
   if dc_gain gt 20
-    echo "phase_margin_deg = $&margin"
-    echo "crossover_hz = $&crossover"
+    source benches/measures/phase_margin.ngs
+    if measured eq 1
+      echo "crossover_hz = $&crossover"
+    else
+      echo "a1_loop: no 0 dB crossing at Rct $r"
+    end
   else
     echo "a1_loop: low-frequency loop gain only $&dc_gain dB at Rct $r"
   end

@@ -48,21 +48,21 @@ foreach r 9.9e6 122.6e3
   reset
   ac dec 40 1 1g
 
-  * tv from the voltage copy; ti from the current copy, where the driver
-  * returns -i(vinject) and the load takes that plus the 1 A injected
-  let tv = -v(xvoltage.out) / v(xvoltage.fb)
-  let returned = -i(v.xcurrent.vinject)
-  let ti = -returned / (returned + 1)
-  let loop = (tv * ti - 1) / (tv + ti + 2)
-  let loop_db = db(loop)
-  let loop_phase = cph(loop) * 180 / pi
-  let dc_gain = loop_db[0]
-  meas ac crossover when loop_db=0 fall=1
-  meas ac phase_at_crossover find loop_phase at=crossover
-  let margin = 180 + phase_at_crossover
+  * in the current copy the driver returns -i(vinject), and the load takes
+  * that plus the 1 A injected
+  let driver_v = v(xvoltage.out)
+  let load_v = v(xvoltage.fb)
+  let driver_i = -i(v.xcurrent.vinject)
+  let load_i = driver_i + 1
+  source benches/measures/double_injection.ngs
+  let dc_gain = db(loop[0])
   if dc_gain gt 40
-    echo "phase_margin_deg = $&margin"
-    echo "unity_gain_hz = $&crossover"
+    source benches/measures/phase_margin.ngs
+    if measured eq 1
+      echo "unity_gain_hz = $&crossover"
+    else
+      echo "a2_loop: no 0 dB crossing at Rct $r"
+    end
   else
     echo "a2_loop: low-frequency loop gain only $&dc_gain dB at Rct $r"
   end

@@ -23,16 +23,8 @@ foreach r 9.9e6 122.6e3
   let potential_miss = abs(v(we) - v(s) - 0.6) - 15m
   * output band is 0.5 % of the nominal 0.4834 V full scale
   let out_miss = abs(v(out) - $out_final) - 0.005 * 100e3 * (4.895e-6 - 60.6e-9)
-  let last = length(out_miss) - 1
-  meas tran potential_in when potential_miss=0 cross=last
-  meas tran out_in when out_miss=0 cross=last
-  let settled = potential_in * 1000
-  if out_in gt potential_in
-    let settled = out_in * 1000
-  end
-  if potential_miss[last] lt 0 and out_miss[last] lt 0
-    echo "settle_ms = $&settled"
-  else
+  source benches/measures/settle.ngs
+  if measured eq 0
     echo "startup: not settled at Rct $r"
   end
   destroy all

@@ -16,7 +16,6 @@ let perr = vector(points)
 
 * log-spaced Rct from 9.9 MOhm down to 122.6 kOhm
 let k = 0
-let valid = 1
 while k < points
   let r = 9.9e6 * (122.6e3 / 9.9e6) ^ (k / (points - 1))
   alterparam rct = $&r
@@ -26,32 +25,12 @@ while k < points
   let icopy[k] = @n.xdut.xmirror.xmc2.nsg13_lv_nmos[ids]
   let vout[k] = v(out)
   let perr[k] = (v(we) - v(s) - 0.6) * 1000
-  if isens[k] le 0
-    let valid = 0
-  end
   let k = k + 1
 end
 
-* best-fit line of out against the sensor current, in uA for conditioning
-let x = isens * 1e6
-let sx = mean(x)
-let sy = mean(vout)
-let sxy = mean(x * vout)
-let sxx = mean(x * x)
-let slope = (sxy - sx * sy) / (sxx - sx * sx)
-let offset = sy - slope * sx
-let fs = slope * (x[points - 1] - x[0])
-let dev = abs(vout - (offset + slope * x))
-let nonlinearity = 100 * vecmax(dev) / fs
-let zt = slope * 1000
-let copy_low = 100 * abs(icopy[0] / isens[0] - 1)
-let copy_high = 100 * abs(icopy[points - 1] / isens[points - 1] - 1)
-
-if valid eq 1
-  echo "transimpedance_kohm = $&zt"
-  echo "nonlinearity_pct_fs = $&nonlinearity"
-  echo "copy_error_low_pct = $&copy_low"
-  echo "copy_error_high_pct = $&copy_high"
+* fit figures, then the potential at every point and the range swept
+source benches/measures/fit.ngs
+if measured eq 1
   let k = 0
   while k < points
     let pe = perr[k]
@@ -63,7 +42,7 @@ if valid eq 1
   echo "sensor_low_na = $&low_na"
   echo "sensor_high_ua = $&high_ua"
 else
-  echo "transfer: no valid operating point"
+  echo "transfer: no valid transfer curve"
 end
 .endc
 .end

@@ -45,11 +45,13 @@ M1 has W/L = 1.4 to keep its leakage at VGS = 0 below 60.6 nA at fast_hot.
 A trial run of the stacked M1 alone gives 24.6 nA of leakage at VGS = 0 and
 a gate of 33 mV at 60.6 nA, both at fast_hot.
 
-At fast_hot and 60.6 nA the drive node sits at 1.13 V, where A1's top
-cascode has only 7 mV across it. K falls from 37 to 17 there (AC gain from
-re to the drive node at 100 Hz, a1_loop deck, fast_hot), and the
-regulation error rises to 5.8 mV (transfer, fast_hot). The row holds, but
-this is the first place to look when the corners are closed.
+At fast_hot and 60.6 nA the drive node sits at 1.13 V. With a cascoded
+pMOS load, A1's output cascode had only 7 mV across it there, K fell from
+37 to 17 (AC gain from re to the drive node at 100 Hz, fast_hot) and the
+regulation error rose to 5.8 mV (transfer, fast_hot). The load is now a
+plain pMOS mirror, whose 70 MOhm output resistance is still far above Rl.
+K at fast_hot is 31 to 36 over the range, and 30 to 34 with the supply at
+1.08 V, and the error there is 4.6 mV at most.
 
 M1 longer than the model's range
 --------------------------------
@@ -95,6 +97,12 @@ current plot, so a value taken after one ``op`` is gone after ``reset`` and
 the next ``op``: the mismatch bench prints each point before the next one.
 ``echo`` does not join a variable to following text, so the figure names
 are held whole in variables.
+
+The measures shared by several benches live in ``benches/measures/`` and are
+run with ``source``. A sourced file with an ordinary title line is loaded as a
+new, empty circuit, and the bench's next ``reset`` then simulates nothing, so
+each measure file starts with ``*ng_script``, which ngspice runs as a command
+script. A test checks the header and that the caller's circuit still runs.
 
 Resistor noise in .noise
 ------------------------

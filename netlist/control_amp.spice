@@ -32,7 +32,8 @@ xpl1 x1 x1 vdd vdd sg13_lv_pmos w=8u l=4u ng=2
 xpl2 drive x1 vdd vdd sg13_lv_pmos w=8u l=4u ng=2
 
 * load resistor to vm
-* Rl in rppd sets K = gm Rl near 40, rppd because its spread is small
+* Rl in rppd sets K = gm Rl, 31 at its fast_hot minimum and 44 at
+* slow_cold, rppd because its spread and temperature drift are small
 xrl drive vm vss rppd w=0.5u l=190u b=15
 
 * gate drive

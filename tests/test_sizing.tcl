@@ -230,17 +230,22 @@ proc write_ekv_tables {dir thresholds} {
     }
 }
 
+# M1's width as the drive check sets it
+set channel [open sizing/drive_check.tcl]
+regexp {set m1 \{length 26 width (\S+) vds 0.12\}} [read $channel] -> m1_width
+close $channel
+
 # Margins the drive check should print, in volts
 proc ekv_margins {thresholds} {
-    global slope
+    global slope m1_width
     set nut [dict get $slope fast_hot,nmos]
-    set gate [ekv_vgs_at_jd [expr {60.6e-9 / 26}] [dict get $thresholds fast_hot,nmos,26] $nut 26]
+    set gate [ekv_vgs_at_jd [expr {60.6e-9 / $m1_width}] [dict get $thresholds fast_hot,nmos,26] $nut 26]
     set vt [dict get $thresholds fast_hot,nmos,0.5]
     set vdsat [ekv_vdsat [ekv_vgs_at_gmid 20 $vt $nut] $vt $nut]
     set direct [expr {$gate - 2 * $vdsat - 0.030}]
 
     set nut [dict get $slope slow_cold,nmos]
-    set gate [ekv_vgs_at_jd [expr {4.895e-6 / 26}] [dict get $thresholds slow_cold,nmos,26] $nut 26]
+    set gate [ekv_vgs_at_jd [expr {4.895e-6 / $m1_width}] [dict get $thresholds slow_cold,nmos,26] $nut 26]
     set follower [ekv_vgs_at_gmid 20 [dict get $thresholds slow_cold,nmos,0.5] $nut]
     set nut [dict get $slope slow_cold,pmos]
     set vt [dict get $thresholds slow_cold,pmos,0.5]
@@ -297,9 +302,10 @@ test drive-low-gate {direct drive fails, follower passes} -body {
 } -result {ok fail ok pass}
 
 test drive-leakage {M1 current at VGS 0, fast_hot} -body {
+    global m1_width
     lassign [run sizing/drive_check.tcl --lut $scratch/low_gate] status output
     regexp {VGS 0: ID (\S+) nA} $output -> leakage
-    set expected [expr {[ekv_current 0 0.20 [dict get $slope fast_hot,nmos] 26] * 26 * 1e9}]
+    set expected [expr {[ekv_current 0 0.20 [dict get $slope fast_hot,nmos] 26] * $m1_width * 1e9}]
     relative $leakage $expected 0.01
 } -result ok
 
