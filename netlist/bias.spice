@@ -2,23 +2,23 @@
 .subckt bias ibias gate vcas vm ib_a1 ib_a2 vdd vss
 
 * reference and plain mirrors, 250 nA units
-xn0 ibias ibias vss vss sg13_lv_nmos w=2u l=4u ng=2
-xna1 ib_a1 ibias vss vss sg13_lv_nmos w=2u l=4u ng=2
-xna2 ib_a2 ibias vss vss sg13_lv_nmos w=2u l=4u ng=2
+xn0 ibias ibias vss vss sg13_lv_nmos w=2u l=4u ng=2 $ gm/ID 22, L for matching
+xna1 ib_a1 ibias vss vss sg13_lv_nmos w=2u l=4u ng=2 $ 250 nA to A1
+xna2 ib_a2 ibias vss vss sg13_lv_nmos w=2u l=4u ng=2 $ 250 nA to A2
 
 * vm, replica of the gate driver at 545 nA in M1
-* one unit, 250 nA, in a diode four times the driver's width (68 nA in the driver
-* at that point), stiff against the current that Rl returns
-xnvm vm ibias vss vss sg13_lv_nmos w=2u l=4u ng=2
-xpvm vm vm vdd vdd sg13_lv_pmos w=3.68u l=4u ng=4
+* one unit in a diode four times the driver's width (68 nA in the driver at
+* that point), stiff against the current that Rl returns
+xnvm vm ibias vss vss sg13_lv_nmos w=2u l=4u ng=2 $ 250 nA
+xpvm vm vm vdd vdd sg13_lv_pmos w=3.68u l=4u ng=4 $ same density as xpd at 545 nA
 
 * tracking cascode gate
 * a 1:8 replica of M1 copies the sense current, and a dense diode turns it into
-* vcas, so M1's drain stays near 4 UT at 60.6 nA and at 4.895 uA alike
-xm3a p3 gate m3b vss sg13_lv_nmos w=4.5u l=8.66u
-xm3b m3b gate m3c vss sg13_lv_nmos w=4.5u l=8.66u
-xm3c m3c gate vss vss sg13_lv_nmos w=4.5u l=8.66u
-xp3 p3 p3 vdd vdd sg13_lv_pmos w=2u l=2u
-xp4 vcas p3 vdd vdd sg13_lv_pmos w=2u l=2u
-xmc5 vcas vcas vss vss sg13_lv_nmos w=0.3u l=8u
+* vcas, so M1's drain stays between 0.1 and 0.2 V over the range
+xm3a p3 gate m3b vss sg13_lv_nmos w=4.5u l=8.66u $ M1 segment at 1:8
+xm3b m3b gate m3c vss sg13_lv_nmos w=4.5u l=8.66u $ M1 segment at 1:8
+xm3c m3c gate vss vss sg13_lv_nmos w=4.5u l=8.66u $ M1 segment at 1:8
+xp3 p3 p3 vdd vdd sg13_lv_pmos w=2u l=2u $ up to 612 nA, gm/ID 14
+xp4 vcas p3 vdd vdd sg13_lv_pmos w=2u l=2u $ 1:1
+xmc5 vcas vcas vss vss sg13_lv_nmos w=0.3u l=8u $ 20 times the cascodes' density
 .ends bias

@@ -1,35 +1,31 @@
 * control_amp: A1, pMOS-input folded cascode with resistive load, current-mode gate drive
 .subckt control_amp re setpoint gate vm ib vdd vss
 
-* bias reference
-* ib is pulled out by the bias block, 250 nA
-xpb ib ib vdd vdd sg13_lv_pmos w=2u l=4u
-xpn nb ib vdd vdd sg13_lv_pmos w=2u l=4u
-xnb nb nb vss vss sg13_lv_nmos w=1u l=4u
-xpcb vcn ib vdd vdd sg13_lv_pmos w=2u l=4u
-xncb vcn vcn vss vss sg13_lv_nmos w=0.25u l=10u
+* bias reference, ib pulled out by the bias block
+xpb ib ib vdd vdd sg13_lv_pmos w=2u l=4u $ 250 nA unit, gm/ID 15, L for matching
+xpn nb ib vdd vdd sg13_lv_pmos w=2u l=4u $ one unit into the sink diode
+xnb nb nb vss vss sg13_lv_nmos w=1u l=4u $ 250 nA, folding sinks at 1:6
+xpcb vcn ib vdd vdd sg13_lv_pmos w=2u l=4u $ one unit into the cascode diode
+xncb vcn vcn vss vss sg13_lv_nmos w=0.25u l=10u $ weak diode, folding nodes near 0.23 V
 
 * tail and input pair
-* 2 uA tail, eight 250 nA units
-xpt tail ib vdd vdd sg13_lv_pmos w=16u l=4u ng=8
-* 128 um2 each keeps the offset near 1 mV sigma, deep weak inversion for gm
-* re drives the output side so that a high re pulls the drive node down
-xp1 f1 setpoint tail tail sg13_lv_pmos w=32u l=4u ng=4
-xp2 f2 re tail tail sg13_lv_pmos w=32u l=4u ng=4
+xpt tail ib vdd vdd sg13_lv_pmos w=16u l=4u ng=8 $ 2 uA, eight units
+* re drives the output side, so that a high re pulls the drive node down
+xp1 f1 setpoint tail tail sg13_lv_pmos w=32u l=4u ng=4 $ 128 um2, offset sigma near 1.5 mV
+xp2 f2 re tail tail sg13_lv_pmos w=32u l=4u ng=4 $ gm/ID 22 at 1 uA, 22 uS
 
-* folding sinks, 1.5 uA each
-xn1 f1 nb vss vss sg13_lv_nmos w=6u l=4u ng=6
-xn2 f2 nb vss vss sg13_lv_nmos w=6u l=4u ng=6
+* folding sinks
+xn1 f1 nb vss vss sg13_lv_nmos w=6u l=4u ng=6 $ 1.5 uA, gm/ID 18, low noise
+xn2 f2 nb vss vss sg13_lv_nmos w=6u l=4u ng=6 $ matches xn1
 
-* folded cascode, 0.5 uA each side
-xnc1 x1 vcn f1 vss sg13_lv_nmos w=4u l=1u
-xnc2 drive vcn f2 vss sg13_lv_nmos w=4u l=1u
+* folded cascode
+xnc1 x1 vcn f1 vss sg13_lv_nmos w=4u l=1u $ 0.5 uA, weak inversion, small Vdsat
+xnc2 drive vcn f2 vss sg13_lv_nmos w=4u l=1u $ matches xnc1
 
 * plain pMOS mirror load, uncascoded so that the drive node can rise to
-* vdd - 0.12 V, where the transconductor sets 60.6 nA at fast_hot. Its
-* 70 MOhm output resistance is far above Rl. gm/ID 17 for a low Vdsat.
-xpl1 x1 x1 vdd vdd sg13_lv_pmos w=8u l=4u ng=2
-xpl2 drive x1 vdd vdd sg13_lv_pmos w=8u l=4u ng=2
+* vdd - 0.12 V, where the transconductor sets 60.6 nA at fast_hot
+xpl1 x1 x1 vdd vdd sg13_lv_pmos w=8u l=4u ng=2 $ 0.5 uA, gm/ID 18, Vdsat 0.12 V
+xpl2 drive x1 vdd vdd sg13_lv_pmos w=8u l=4u ng=2 $ 70 MOhm output, far above Rl
 
 * load resistor to vm
 * Rl in rppd sets K = gm Rl, 31 at its fast_hot minimum and 44 at
@@ -39,8 +35,8 @@ xrl drive vm vss rppd w=0.5u l=190u b=15
 * gate drive
 * the diode is a 1:8 replica of M1, so the gate sits wherever M1 needs it,
 * down to 0 V at fast_hot, which no amplifier output could reach
-xpd gate drive vdd vdd sg13_lv_pmos w=1u l=4u
-xmda gate gate mdb vss sg13_lv_nmos w=4.5u l=8.66u
-xmdb mdb gate mdc vss sg13_lv_nmos w=4.5u l=8.66u
-xmdc mdc gate vss vss sg13_lv_nmos w=4.5u l=8.66u
+xpd gate drive vdd vdd sg13_lv_pmos w=1u l=4u $ up to 612 nA, VSG 0.19 to 0.64 V over corners
+xmda gate gate mdb vss sg13_lv_nmos w=4.5u l=8.66u $ M1 segment at 1:8
+xmdb mdb gate mdc vss sg13_lv_nmos w=4.5u l=8.66u $ M1 segment at 1:8
+xmdc mdc gate vss vss sg13_lv_nmos w=4.5u l=8.66u $ M1 segment at 1:8
 .ends control_amp
