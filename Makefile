@@ -1,6 +1,8 @@
 # Nantrode make targets
 SHELL := /bin/bash
-export PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds the ihp-sg13g2 kit)
+endif
 export PDK := ihp-sg13g2
 CONFIG := signoff/nantrode.toml
 

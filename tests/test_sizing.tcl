@@ -10,29 +10,7 @@ set scratch build/test_sizing
 file delete -force $scratch
 file mkdir $scratch
 set synthetic [lut::load tests/cases/synthetic.tsv]
-
-proc near {value expected tolerance} {
-    if {abs($value - $expected) <= $tolerance} {return ok}
-    return "$value is not within $tolerance of $expected"
-}
-
-proc relative {value expected tolerance} {
-    return [near $value $expected [expr {abs($expected) * $tolerance}]]
-}
-
-proc write_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc read_lines {path} {
-    set channel [open $path]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
-    return $lines
-}
+source tests/common.tcl
 
 # Exit code and merged output of a project script
 proc run {script args} {
