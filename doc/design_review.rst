@@ -34,8 +34,9 @@ specification and the plan.
        60.6 nA, where gm/ID is 28 to 30, so 30 seeds pass or fail by the
        draw.
      - blocks
-     - M1 and M2 at 676 um2 each, in four equal fingers for a common
-       centroid.
+     - M1 and M2 at 936 um2 each, in four equal fingers for a common
+       centroid. The copy error at 60.6 nA is -2.04 % at mean plus 3 sigma
+       (mismatch bench, typical).
      - mismatch bench, copy_mismatch_low and copy_mismatch_high
    * - 3
      - With Rl in rhigh, K and Rl both rise at slow_cold, so A1's output
@@ -81,8 +82,8 @@ specification and the plan.
      - With 20 um2 input devices A1's noise through the 16 kOhm cell at
        1 kHz is 0.35 nA, and the mirror adds 0.34 nA.
      - minor
-     - Large input devices and the 676 um2 mirror. The 0.3 nA stretch row is
-       not expected to hold.
+     - Large input devices and the 936 um2 mirror. The 0.3 nA stretch row is
+       not expected to hold, and it reads 0.41 to 0.54 nA.
      - noise at every corner
    * - 9
      - With a fixed vcas the copy cascode MC2 nearly leaves saturation at
@@ -102,7 +103,8 @@ specification and the plan.
        needs 8 mV. Neither direct drive (floor about 0.24 V) nor an nMOS
        follower (its sink needs a saturation voltage) gets there.
      - blocks
-     - M1 at W/L = 1 keeps its leakage at VGS = 0 under 60.6 nA. A1 drives a
+     - M1 at W/L = 1.4, in three 8.66 um segments, leaks about 25 nA at
+       VGS = 0 and fast_hot, under the 60.6 nA it must reach. A1 drives a
        pMOS transconductor into a diode-connected 1:8 replica of M1, so the
        gate sits wherever M1 needs it, down to 0 V. The loop gain keeps the
        form K gm1 Zwe, and the driver's pole moves with the crossover.
