@@ -9,8 +9,9 @@ ibias vdd ibias 250n
 .control
 save we s ce @n.xdut.xmirror.xmc2.nsg13_lv_nmos[ids] vwe#branch
 
-* raise the counter interface until ce sits at 0.25 V, three Newton steps on
-* the branch's own drop, because ce moves with the current it sets
+* raise the counter interface until ce sits at 0.25 V: four operating points,
+* each followed by a Newton step on the branch's own drop, because ce moves
+* with the current it sets
 let target = 0.25
 let rc = 20e3
 let step = 0

@@ -3,6 +3,8 @@
 .include benches/cell.spice
 .param rct=9.9e6 rcnt=20k
 vdd vdd 0 {vdd}
+
+* the bias source hangs on vdd, so its 250 nA counts as supply current
 ibias vdd ibias 250n
 .include benches/fixture.spice
 

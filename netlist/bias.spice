@@ -20,5 +20,5 @@ xm3b m3b gate m3c vss sg13_lv_nmos w=4.5u l=8.66u $ M1 segment at 1:8
 xm3c m3c gate vss vss sg13_lv_nmos w=4.5u l=8.66u $ M1 segment at 1:8
 xp3 p3 p3 vdd vdd sg13_lv_pmos w=2u l=2u $ up to 612 nA, gm/ID 14
 xp4 vcas p3 vdd vdd sg13_lv_pmos w=2u l=2u $ 1:1
-xmc5 vcas vcas vss vss sg13_lv_nmos w=0.3u l=8u $ 20 times the cascodes' density
+xmc5 vcas vcas vss vss sg13_lv_nmos w=0.3u l=8u $ 40 times the cascodes' current density
 .ends bias

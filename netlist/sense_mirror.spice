@@ -15,7 +15,7 @@ xm2c m2c gate vss vss sg13_lv_nmos w=36u l=8.66u ng=4 $ segment
 * cascodes
 * L = 8 um for low DIBL, because MC1 sees ce at up to 0.4 V while MC2 sees
 * sum at 0.3 V, and M1 has little headroom at 60.6 nA
-xmc1 ce vcas d1 vss sg13_lv_nmos w=96u l=8u ng=16 $ W/L 12, Vdsat 4 UT at 4.895 uA for 0.25 V compliance
+xmc1 ce vcas d1 vss sg13_lv_nmos w=96u l=8u ng=16 $ W/L 12, Vdsat 0.12 V at 4.895 uA for 0.25 V compliance
 xmc2 sum vcas d2 vss sg13_lv_nmos w=96u l=8u ng=16 $ matches MC1
 
 * end dummies of the common-centroid row, one finger each

@@ -27,7 +27,7 @@ xsink out nbias vss vss sg13_lv_nmos w=3.33u l=10u ng=2 $ 500 nA class-A load
 
 * compensation
 xzero stage zero vss rppd w=0.5u l=140u $ 71 kOhm, above 1/gm of xdrive
-xcomp zero out cap_cmim w=40.8u l=40.8u $ 2.5 pF, unity gain near 0.4 MHz
+xcomp zero out cap_cmim w=40.8u l=40.8u $ 2.5 pF, loop unity gain near 0.5 MHz
 
 * feedback, from fb, which the top ties to out
 xrf fb sum vss rhigh w=1u l=67.54u $ 100.0 kOhm at typical with heads

@@ -41,7 +41,7 @@ Figures from `signoff run signoff/nantrode.toml` (mismatch rows: 30 fixed seeds 
 | Start-up to regulation | 10 ms | 0.55 ms | slow_cold | schematic, startup |
 | Model against transistors | 0.5 % FS | not built | typical | none yet |
 
-The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). Rows not yet met and parts not yet built are listed in `signoff/pending`. The noise stretch row is missed at every corner.
+The quiescent power counts the 250 nA of ibias as supply current. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). Rows not yet met and parts not yet built are listed in `signoff/pending`. The noise stretch row is missed at every corner.
 
 ## Ports
 
