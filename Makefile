@@ -6,7 +6,7 @@ endif
 export PDK := ihp-sg13g2
 CONFIG := signoff/nantrode.toml
 
-.PHONY: all transfer test lut size signoff bench clean
+.PHONY: all transfer test lut size layout signoff bench crossings saturation clean
 
 # main job: the transfer curve at typical
 all: transfer
@@ -26,7 +26,15 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
+# records outside CI, committed with the command that made them
+crossings:
+	tclsh records/crossings.tcl
+
+saturation:
+	tclsh records/saturation.tcl
+
 include sizing/sizing.mk
+include layout/layout.mk
 
 clean:
 	rm -rf build

@@ -1,10 +1,11 @@
 * Nantrode A2 loop gain, broken at out with Rf, Cf, sum and 2 pF in place
+.include netlist/nantrode.spice
 .include benches/cell.spice
 .param rct=9.9e6 rcnt=20k
 vdd vdd 0 {vdd}
 
-* The blocks are wired as in the top, except that A2's output stage (out)
-* and its feedback end (fb, with Rf, Cf and the 2 pF load) meet through the
+* The potentiostat's own wiring, with A2's output stage (out) and its
+* feedback end (fb, with Rf, Cf and the 2 pF load) meeting through the
 * injection sources. Two copies run side by side, one with the voltage
 * injected and one with the current, for Middlebrook's double injection.
 .subckt a2_harness vdd ibias vinject_ac=1 iinject_ac=0
@@ -16,19 +17,7 @@ vref_tia tia_src 0 0.3
 rref_tia tia_src vref_tia 1k
 rbias vdd ibias 100meg
 
-xmirror ce sum gate vcas 0 sense_mirror
-xa1 s setpoint gate vm ib_a1 vdd 0 control_amp
-xa2 sum vref_tia out fb ib_a2 vdd 0 tia_amp
-xbias ibias gate vcas vm ib_a1 ib_a2 vdd 0 bias
-xwire_gate gate 0 cparasitic c=60f
-xwire_vcas vcas 0 cparasitic c=30f
-xwire_vm vm 0 cparasitic c=30f
-xwire_sum sum 0 cparasitic c=30f
-xwire_out fb 0 cparasitic c=40f
-xwire_ce ce 0 cparasitic c=30f
-xwire_re s 0 cparasitic c=30f
-xwire_ib_a1 ib_a1 0 cparasitic c=20f
-xwire_ib_a2 ib_a2 0 cparasitic c=20f
+xcore vdd 0 s ce setpoint vref_tia ibias out fb nantrode_core
 cload fb 0 2p
 
 vinject fb out dc 0 ac {vinject_ac}

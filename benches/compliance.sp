@@ -6,32 +6,47 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 250n
 .include benches/fixture.spice
 
-.control
-save we s ce @n.xdut.xmirror.xmc2.nsg13_lv_nmos[ids] vwe#branch
+.include benches/copy_probe.spice
+.save we s ce vwe#branch
 
-* raise the counter interface until ce sits at 0.25 V: four operating points,
-* each followed by a Newton step on the branch's own drop, because ce moves
-* with the current it sets
-let target = 0.25
+.control
+
+* Raise the counter interface until ce sits at 0.30 V and then at 0.25 V:
+* four operating points each, each followed by a Newton step on the branch's
+* own drop, because ce moves with the current it sets. The vectors live in
+* the constant plot, so that they outlast each operating point's plot.
+setplot const
+let targets = vector(2)
+let targets[0] = 0.30
+let targets[1] = 0.25
+let errors = vector(2)
+let misses = vector(2)
 let rc = 20e3
-let step = 0
-while step < 4
-  alterparam rcnt = $&rc
-  reset
-  op
-  let isens = -i(vwe)
-  let rc = rc + (v(ce) - target) / isens
-  let step = step + 1
+let point = 0
+while point < 2
+  let step = 0
+  while step < 4
+    alterparam rcnt = $&rc
+    reset
+    op
+    let isens = -i(vwe)
+    let rc = rc + (v(ce) - targets[point]) / isens
+    let step = step + 1
+  end
+  let errors[point] = 100 * (xdut:fb#branch / isens - 1)
+  let misses[point] = abs(v(ce) - targets[point])
+  let point = point + 1
 end
-let icopy = @n.xdut.xmirror.xmc2.nsg13_lv_nmos[ids]
-let error = 100 * abs(icopy / isens - 1)
-let miss = abs(v(ce) - target)
-if miss lt 2e-3
+
+* copy error at 0.25 V, and the copy's shift from 0.30 V, which stays near
+* zero only while all four devices of the stack are saturated
+if vecmax(misses) lt 2e-3
+  let error = abs(errors[1])
+  let shift = abs(errors[1] - errors[0])
   echo "copy_error_pct = $&error"
-  let stack = v(ce)
-  echo "stack_v = $&stack"
+  echo "copy_shift_pct = $&shift"
 else
-  echo "compliance: ce not at 0.25 V"
+  echo "compliance: ce not at 0.30 V and 0.25 V"
 end
 .endc
 .end

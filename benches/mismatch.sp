@@ -6,8 +6,10 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 250n
 .include benches/fixture.spice
 
+.include benches/copy_probe.spice
+.save we s vwe#branch
+
 .control
-save we s @n.xdut.xmirror.xmc2.nsg13_lv_nmos[ids] vwe#branch
 
 * one operating point at each end, printed before the next replaces its plot
 foreach r 9.9e6 122.6e3
@@ -21,7 +23,7 @@ foreach r 9.9e6 122.6e3
   reset
   op
   let isens = -i(vwe)
-  let copy = 100 * (@n.xdut.xmirror.xmc2.nsg13_lv_nmos[ids] / isens - 1)
+  let copy = 100 * (xdut:fb#branch / isens - 1)
   let potential = 1000 * (v(we) - v(s) - 0.6)
   if isens gt 0
     echo "$copy_name = $&copy"

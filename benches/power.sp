@@ -8,12 +8,14 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 250n
 .include benches/fixture.spice
 
+.include benches/copy_probe.spice
+.save vdd vdd#branch
+
 .control
-save vdd vdd#branch @n.xdut.xmirror.xmc2.nsg13_lv_nmos[ids]
 tran 10u 3m
 meas tran supply avg vdd#branch from=2m to=3m
 meas tran supply_v avg v(vdd) from=2m to=3m
-meas tran copy avg @n.xdut.xmirror.xmc2.nsg13_lv_nmos[ids] from=2m to=3m
+meas tran copy avg xdut:fb#branch from=2m to=3m
 let quiescent = (-supply - copy) * supply_v * 1e6
 let copy_na = copy * 1e9
 if copy gt 0

@@ -6,8 +6,10 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 250n
 .include benches/fixture.spice
 
+.include benches/copy_probe.spice
+.save we s out vwe#branch
+
 .control
-save we s out @n.xdut.xmirror.xmc2.nsg13_lv_nmos[ids] vwe#branch
 let points = 15
 let isens = vector(points)
 let icopy = vector(points)
@@ -22,7 +24,7 @@ while k < points
   reset
   op
   let isens[k] = -i(vwe)
-  let icopy[k] = @n.xdut.xmirror.xmc2.nsg13_lv_nmos[ids]
+  let icopy[k] = xdut:fb#branch
   let vout[k] = v(out)
   let perr[k] = (v(we) - v(s) - 0.6) * 1000
   let k = k + 1

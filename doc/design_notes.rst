@@ -89,6 +89,115 @@ where M1 has little headroom. Cascodes at L = 4 um brought it to 0.13 %
 typical and 0.18 % fast_hot with the single 26 um M1, and to 0.29 % and
 0.34 % with the stacked M1 of 936 um2 (transfer, typical and fast_hot).
 
+Cascodes out of saturation at full scale
+----------------------------------------
+
+In the first cut vcas came from a 1:8 replica of M1 feeding a dense diode
+(0.3 um by 8 um, gm/ID 6 to 7 at full scale). vcas climbed from 0.17 to
+0.49 V over the range at typical, much faster than M1's saturation voltage,
+so M1's drain sat at 0.25 V at 4.895 uA and MC1 had only 44 to 51 mV
+across it against a VDSAT of 111 to 139 mV. At the compliance point (ce at
+0.25 V, 4.895 uA, slow_cold) MC1 was 96 mV short of saturation and the copy
+moved by 0.367 % between ce at 0.30 and 0.25 V (compliance bench, slow_cold,
+schematic). The compliance row passed only on M1's output resistance.
+
+We first worked out how much room there is. PSP's saturation voltage
+``vdss`` does not fall below about 4.2 UT, even deep in weak inversion: a
+cascode of W/L 40 to 200 reads 0.099 V at slow_cold and 0.124 V at fast_hot
+(trial deck, one device at 4.895 uA). M1 is a stack, and it saturates when
+its top segment does, so its saturation voltage is the stack's drain voltage
+at which the top segment's VDS reaches its ``vdss``. For the landed M1
+(W/L 1.4) that is 0.184 V at slow_cold and 0.225 V at fast_hot, at
+4.895 uA (trial deck, drain swept). A wider M1 lowers it only slowly
+(0.173 V and 0.212 V at W/L 1.85), while its leakage at VGS = 0 and fast_hot
+grows in proportion, from 25 nA at W/L 1.4 to 40 nA at 1.85 and 79 nA at
+2.8, against the 60.6 nA that M1 must still be able to reach. Shorter
+segments raise the threshold through their halos but add drop in the lower
+segments, and came out worse. The four devices therefore need about 0.27 V
+at slow_cold and 4.895 uA, against the 0.25 V of the compliance point, and
+0.34 V at fast_hot against the 0.30 V that ce has at full scale there.
+Both cases are out of reach with M1's W/L held by its leakage. We made three
+attempts at the best split, each judged by the copy's shift between ce at
+0.30 V and at 0.25 V (compliance bench, slow_cold, schematic).
+
+=====================================================  ===========
+Attempt                                                Copy shift
+=====================================================  ===========
+Landed design                                          0.367 %
+1. Cascodes at 160 um by 4 um (W/L 40, weak             0.618 %
+   inversion), vcas still from the dense diode
+2. vcas from a cascode replica over a triode replica    0.079 %
+   of M1 (below), M1 at W/L 1.4
+3. As 2, with M1 and M2 at W/L 1.85 (48 um)             0.061 %
+=====================================================  ===========
+
+Attempt 1 lowers MC1's saturation voltage but leaves vcas too high, so M1
+gains the headroom that MC1 still lacks. Attempt 2 mends the tracking. The
+vcas branch now carries I/8 from the sensing replica xm3 through a diode
+connected 1:8 replica of MC1 at 32 times its current density (xmc5), which
+sits on a replica of M1 three times too wide for its current (xm4, gate on
+the shared gate). The replica carries a third of its saturation current, so
+it runs in triode a little below M1's knee, and xmc5's extra gate drive puts
+M1's drain just above it. M1's drain then moves from 0.12 V at 60.6 nA to
+0.19 V at 4.895 uA (saturation deck, typical), close to the stack's own
+saturation voltage. Attempt 3 is the design as built. Its leakage at
+VGS = 0 and fast_hot is 40 nA, and the gate at 60.6 nA sits 17 mV above
+vss there (trial deck).
+
+We also tried other splits of the vcas branch. A replica gated from vcas
+instead of the gate, a deeper triode (six times too wide), and xmc5 at
+L = 1 or 2 um each moved the split between the ends of the range but
+none improved all three corners at once. The ``compliance_saturation`` row of
+our configuration holds the case, with a limit of 0.04 % (a saturated stack
+moves the copy by 0.027 % for ce from 0.35 to 0.30 V at slow_cold), and
+carries the three attempts as out of reach.
+
+The table below is the saturation margin of each device as built, from
+``make saturation``. At full scale every device is saturated at slow_cold.
+At typical MC1 is 4 mV short, at fast_hot M1 and MC1 are 2 and 34 mV short,
+and at the compliance point MC1 is 35 mV short at slow_cold. At 60.6 nA
+M1's top segment is 7 to 23 mV short of its ``vdss`` while MC1 has 140 mV to
+spare, because the branch cannot raise vcas at the low end without raising
+it more at the top. The copy error stays within 0.18 % at every corner
+(transfer bench).
+
+.. include:: ../records/saturation.rst
+
+Copy current read through a device probe
+----------------------------------------
+
+The transfer, mismatch, power and compliance benches read the copy current
+as MC2's drain current, ``@n.xdut.xmirror.xmc2.nsg13_lv_nmos[ids]``.
+Extraction renumbers devices, so none of them could run on a drawn mirror.
+The top is now split into ``nantrode_core``, which holds the blocks and wire
+loads with A2's output stage (out) and its feedback end (fb) apart, and
+``nantrode``, which ties the two. The benches instantiate the core with both
+pins on out and read ``.probe I(xdut:9)``, the current into fb, which at DC
+is the current that Rf returns into the copy stack. The A2 loop bench uses
+the same core with the injection between out and fb, so the wiring exists
+once. Its margins did not move (a2_loop bench, all three corners, against
+the former deck on the same netlists).
+
+Both readings on the schematic differ by 4 to 53 pA, at most 0.04 % of
+60.6 nA (comparison deck, three corners, Rct at 9.9 MOhm, 1.1 MOhm and
+122.6 kOhm). The new reading is the current into the copy stack, which also
+carries MC2's drain junction and A2's input gate currents.
+
+===========  =======  ================  ================
+Corner       Rct      Copy error, ids   Copy error, fb
+===========  =======  ================  ================
+typical      9.9 M    0.030 %           0.011 %
+typical      122.6 k  0.001 %           0.001 %
+slow_cold    9.9 M    -0.028 %          -0.035 %
+fast_hot     9.9 M    0.209 %           0.171 %
+fast_hot     122.6 k  0.001 %           0.000 %
+===========  =======  ================  ================
+
+A probe in the deck costs the saves of the control section: after
+``reset`` ngspice keeps only the probe's vector. The benches that read the
+copy therefore list their saves as ``.save`` cards, and include the probe
+from ``benches/copy_probe.spice``.
+
 Bench measures
 --------------
 

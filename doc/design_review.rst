@@ -9,7 +9,9 @@ Rows 11 and 12 came later: row 11 from the lookup-table checks before sizing,
 row 12 from a second reading of the plan's verification section. Rows 13 to
 16 come from a review of the changed plan (rows 9 and 11) by calculation
 from the lookup tables, with no simulation, by a reviewer who had only the
-specification and the plan.
+specification and the plan. Rows 17 to 19 come from a review of the first
+cut by simulation (operating points with PSP's ``vds`` and ``vdss``,
+``.noise`` by device, the copy at forced ce).
 
 .. list-table::
    :header-rows: 1
@@ -89,8 +91,9 @@ specification and the plan.
      - With a fixed vcas the copy cascode MC2 nearly leaves saturation at
        60.6 nA, because the cascode's Vgs falls about 0.15 V over the range.
      - minor
-     - vcas tracks the sense current: a 1:8 replica of M1 feeds a dense
-       diode, which holds M1's drain between 0.1 and 0.2 V over the range.
+     - vcas tracks the sense current through a 1:8 replica of M1. The
+       dense diode of the first cut climbed too fast (row 17). The vcas
+       branch is now a cascode replica over a triode replica of M1.
      - transfer, copy_error_low
    * - 10
      - The bias line was undercounted at 1.2 uA.
@@ -151,3 +154,26 @@ specification and the plan.
      - The datasheet takes these figures from the sizing tables and the
        benches.
      - make size, a1_loop
+   * - 17
+     - The cascodes leave saturation at full scale. At 4.895 uA MC1 and MC2
+       have 44 to 51 mV across them against a VDSAT of 111 to 139 mV at
+       every corner, because the dense vcas diode climbs 0.3 V over the
+       range. At ce = 0.25 V and slow_cold MC1 is 96 mV short, and the copy
+       moves by 0.37 % between ce at 0.30 and 0.25 V.
+     - blocks (out of reach in part)
+     - Cascodes at W/L 40, vcas from a cascode replica over a triode
+       replica of M1, M1 at W/L 1.85. All four devices are saturated at
+       full scale at slow_cold. At the compliance point MC1 is still 35 mV
+       short and the copy moves by 0.061 %, because PSP's saturation
+       voltage floors near 4.2 UT and M1's W/L is held by its leakage.
+       Three attempts are recorded, and the row stands as out of reach.
+     - compliance, compliance_saturation (own row), ``make saturation``
+   * - 18
+     - The transfer, mismatch, power and compliance benches read the copy
+       as MC2's drain current through a device probe, which extraction
+       renumbers, so none could run on a drawn mirror.
+     - blocks verification
+     - The top is split into a core with out and fb apart, and the benches
+       read the current into fb with ``.probe``. It agrees with the old
+       reading within 0.04 % of 60.6 nA at every corner.
+     - transfer, mismatch, power, compliance

@@ -13,12 +13,17 @@ xnvm vm ibias vss vss sg13_lv_nmos w=2u l=4u ng=2 $ 250 nA
 xpvm vm vm vdd vdd sg13_lv_pmos w=3.68u l=4u ng=4 $ same density as xpd at 545 nA
 
 * tracking cascode gate
-* a 1:8 replica of M1 copies the sense current, and a dense diode turns it into
-* vcas, so M1's drain stays between 0.1 and 0.2 V over the range
-xm3a p3 gate m3b vss sg13_lv_nmos w=4.5u l=8.66u $ M1 segment at 1:8
-xm3b m3b gate m3c vss sg13_lv_nmos w=4.5u l=8.66u $ M1 segment at 1:8
-xm3c m3c gate vss vss sg13_lv_nmos w=4.5u l=8.66u $ M1 segment at 1:8
+* xm3 copies the sense current at 1:8 into the vcas branch. There a 1:8
+* replica of MC1 at 32 times its current density sits on a replica of M1
+* three times too wide for its current, which therefore runs in triode. M1's
+* drain then follows the stack's saturation voltage over the range.
+xm3a p3 gate m3b vss sg13_lv_nmos w=6u l=8.66u $ M1 segment at 1:8
+xm3b m3b gate m3c vss sg13_lv_nmos w=6u l=8.66u $ M1 segment at 1:8
+xm3c m3c gate vss vss sg13_lv_nmos w=6u l=8.66u $ M1 segment at 1:8
 xp3 p3 p3 vdd vdd sg13_lv_pmos w=2u l=2u $ up to 612 nA, gm/ID 14
 xp4 vcas p3 vdd vdd sg13_lv_pmos w=2u l=2u $ 1:1
-xmc5 vcas vcas vss vss sg13_lv_nmos w=0.3u l=8u $ 40 times the cascodes' current density
+xmc5 vcas vcas tri vss sg13_lv_nmos w=0.625u l=4u $ MC1 at 1:8, 32 times its density, gm/ID 11.5
+xm4a tri gate m4b vss sg13_lv_nmos w=18u l=8.66u $ M1 segment at 3:8, triode
+xm4b m4b gate m4c vss sg13_lv_nmos w=18u l=8.66u $ segment
+xm4c m4c gate vss vss sg13_lv_nmos w=18u l=8.66u $ segment
 .ends bias

@@ -4,10 +4,13 @@
 # of three 8.66 um segments, looked up as one 26 um device.
 
 # sense_mirror
-device M1  nmos -l 26 -i 4.895e-6 -jd [expr {4.895e-6 / 36}] -vds 0.2 -block sense_mirror
-device M2  nmos -l 26 -i 4.895e-6 -jd [expr {4.895e-6 / 36}] -vds 0.2 -block sense_mirror
-device MC1 nmos -l 8 -i 4.895e-6 -jd [expr {4.895e-6 / 96}] -vds 0.1 -block sense_mirror
-device MC2 nmos -l 8 -i 4.895e-6 -jd [expr {4.895e-6 / 96}] -vds 0.1 -block sense_mirror
+# M1 and M2: the widest W/L whose leakage at VGS = 0 and fast_hot stays near
+# 40 nA, below 60.6 nA. MC1 and MC2: weak inversion at full scale, so that
+# their saturation voltage sits near its floor.
+device M1  nmos -l 26 -i 4.895e-6 -jd [expr {4.895e-6 / 48}] -vds 0.2 -block sense_mirror
+device M2  nmos -l 26 -i 4.895e-6 -jd [expr {4.895e-6 / 48}] -vds 0.2 -block sense_mirror
+device MC1 nmos -l 4 -i 4.895e-6 -jd [expr {4.895e-6 / 160}] -vds 0.12 -block sense_mirror
+device MC2 nmos -l 4 -i 4.895e-6 -jd [expr {4.895e-6 / 160}] -vds 0.12 -block sense_mirror
 
 # control_amp bias
 device xpb  pmos -l 4  -i 250e-9 -jd [expr {250e-9 / 2}] -vds 0.4 -block control_amp
@@ -29,7 +32,7 @@ device xpl2 pmos -l 4 -i 0.5e-6 -jd [expr {0.5e-6 / 8}] -vds 0.2 -block control_
 
 # control_amp gate driver at full scale, 4.895 uA / 8, slowest corner
 device xpd pmos -l 4  -i 612e-9 -jd [expr {612e-9 / 1}] -vds 0.6 -corner slow_cold -block control_amp
-device xmd nmos -l 26 -i 612e-9 -jd [expr {612e-9 / 4.5}] -vds 0.3 -corner slow_cold -block control_amp
+device xmd nmos -l 26 -i 612e-9 -jd [expr {612e-9 / 6}] -vds 0.3 -corner slow_cold -block control_amp
 
 # bias
 device xn0  nmos -l 4  -i 250e-9 -jd [expr {250e-9 / 2}] -vds 0.3 -block bias
@@ -37,10 +40,13 @@ device xna1 nmos -l 4  -i 250e-9 -jd [expr {250e-9 / 2}] -vds 0.6 -block bias
 device xna2 nmos -l 4  -i 250e-9 -jd [expr {250e-9 / 2}] -vds 0.6 -block bias
 device xnvm nmos -l 4  -i 250e-9 -jd [expr {250e-9 / 2}] -vds 0.6 -block bias
 device xpvm pmos -l 4  -i 250e-9 -jd [expr {250e-9 / 3.68}] -vds 0.4 -block bias
-device xm3  nmos -l 26 -i 612e-9 -jd [expr {612e-9 / 4.5}] -vds 0.6 -block bias
+# vcas branch: MC1 at 1:8 and 32 times its density, on a 3:8 replica of M1
+# that carries one third of its saturation current and so runs in triode
+device xm3  nmos -l 26 -i 612e-9 -jd [expr {612e-9 / 6}] -vds 0.6 -block bias
 device xp3  pmos -l 2  -i 612e-9 -jd [expr {612e-9 / 2}] -vds 0.4 -block bias
 device xp4  pmos -l 2  -i 612e-9 -jd [expr {612e-9 / 2}] -vds 0.6 -block bias
-device xmc5 nmos -l 8  -i 612e-9 -jd [expr {612e-9 / 0.3}] -vds 0.4 -block bias
+device xmc5 nmos -l 4  -i 612e-9 -jd [expr {612e-9 / 0.625}] -vds 0.2 -block bias
+device xm4  nmos -l 26 -i 612e-9 -jd [expr {612e-9 / 18}] -vds 0.05 -block bias
 
 # tia_amp bias
 device xbias    pmos -l 4  -i 250e-9 -jd [expr {250e-9 / 1}] -vds 0.4 -block tia_amp
