@@ -40,12 +40,8 @@ end
 
 * copy error at 0.25 V, and the copy's shift from 0.30 V, which stays near
 * zero only while all four devices of the stack are saturated
-if vecmax(misses) lt 2e-3
-  let error = abs(errors[1])
-  let shift = abs(errors[1] - errors[0])
-  echo "copy_error_pct = $&error"
-  echo "copy_shift_pct = $&shift"
-else
+source benches/measures/copy_shift.ngs
+if measured eq 0
   echo "compliance: ce not at 0.30 V and 0.25 V"
 end
 .endc

@@ -395,4 +395,58 @@ test source-keeps-circuit {the caller's circuit still runs after each measure} -
     list [values $printed measured] [values $printed middle_v]
 } -result {{0 0 0 0} {1 1 1 1}}
 
+# Copy shift at compliance
+
+# Deck that hands the measure two signed copy errors and two ce misses
+proc copy_shift_deck {name errors misses} {
+    set deck $::scratch/$name.sp
+    set lines [list "* Copy shift: $name" "rtie tie 0 1k" .control op]
+    lappend lines "let errors = vector(2)" "let misses = vector(2)"
+    foreach index {0 1} {
+        lappend lines "let errors\[$index\] = [lindex $errors $index]"
+        lappend lines "let misses\[$index\] = [lindex $misses $index]"
+    }
+    lappend lines "source benches/measures/copy_shift.ngs" {echo measured $&measured} .endc .end
+    write_file $deck [join $lines \n]\n
+    return [clean_figures $deck]
+}
+
+proc copy_shift {name errors misses} {
+    set printed [copy_shift_deck $name $errors $misses]
+    return [list [values $printed copy_error_pct] [values $printed copy_shift_pct]]
+}
+
+test copy-shift-known {-0.01 % at 0.30 V and 0.05 % at 0.25 V: error 0.05, shift 0.06} -body {
+    lassign [copy_shift known {-0.01 0.05} {1e-4 2e-4}] error shift
+    list [near $error 0.05 1e-9] [near $shift 0.06 1e-9]
+} -result {ok ok}
+
+test copy-shift-sign {the same copy with both signs swapped reads the same} -body {
+    lassign [copy_shift swapped {0.01 -0.05} {1e-4 2e-4}] error shift
+    list [near $error 0.05 1e-9] [near $shift 0.06 1e-9]
+} -result {ok ok}
+
+test copy-shift-order {the error is the one at 0.25 V, in both orders of unequal errors} -body {
+    lassign [copy_shift rising {0.02 0.08} {0 0}] rising_error rising_shift
+    lassign [copy_shift falling {0.08 0.02} {0 0}] falling_error falling_shift
+    list [near $rising_error 0.08 1e-9] [near $falling_error 0.02 1e-9] \
+        [near $rising_shift 0.06 1e-9] [near $falling_shift 0.06 1e-9]
+} -result {ok ok ok ok}
+
+test copy-shift-missed-target {a ce 5 mV off its target prints no figure, at either point} -body {
+    list [copy_shift first_off {0 0.05} {5e-3 0}] [copy_shift second_off {0 0.05} {0 5e-3}]
+} -result {{{} {}} {{} {}}}
+
+test copy-shift-missing-vector {no ce misses, no figure} -body {
+    set output [ngspice tests/cases/missing_copy_shift.sp]
+    list [figures $output] [regexp -all -line {^measured 0$} $output]
+} -result {{} 1}
+
+# Copy current probe
+
+test copy-probe-current {the probe reads the 1 uA into pin 9, and the saves outlast reset} -body {
+    set printed [clean_figures tests/cases/copy_probe.sp]
+    list [near [figure $printed icopy] 1e-6 1e-12] [near [figure $printed isupply] 1.001e-3 1e-9]
+} -result {ok ok}
+
 tcltest::cleanupTests
