@@ -19,7 +19,18 @@ xm2c m2c gate vss vss sg13_lv_nmos w=48u l=8.66u ng=4 $ segment
 xmc1 ce vcas d1 vss sg13_lv_nmos w=160u l=4u ng=16 $ gm/ID 28 at 4.895 uA, vdss 0.10 V at slow_cold
 xmc2 sum vcas d2 vss sg13_lv_nmos w=160u l=4u ng=16 $ matches MC1
 
-* end dummies of the common-centroid row, one finger each
+* end dummies, one finger at each end of the four mirror rows and the two
+* cascode rows
 xdummy1 vss vss vss vss sg13_lv_nmos w=12u l=8.66u ng=1 $ one finger of M1
 xdummy2 vss vss vss vss sg13_lv_nmos w=12u l=8.66u ng=1 $ one finger of M1
+xdummy3 vss vss vss vss sg13_lv_nmos w=12u l=8.66u ng=1 $ one finger of M1
+xdummy4 vss vss vss vss sg13_lv_nmos w=12u l=8.66u ng=1 $ one finger of M1
+xdummy5 vss vss vss vss sg13_lv_nmos w=12u l=8.66u ng=1 $ one finger of M1
+xdummy6 vss vss vss vss sg13_lv_nmos w=12u l=8.66u ng=1 $ one finger of M1
+xdummy7 vss vss vss vss sg13_lv_nmos w=12u l=8.66u ng=1 $ one finger of M1
+xdummy8 vss vss vss vss sg13_lv_nmos w=12u l=8.66u ng=1 $ one finger of M1
+xdummy9 vss vss vss vss sg13_lv_nmos w=10u l=4u ng=1 $ one finger of MC1
+xdummy10 vss vss vss vss sg13_lv_nmos w=10u l=4u ng=1 $ one finger of MC1
+xdummy11 vss vss vss vss sg13_lv_nmos w=10u l=4u ng=1 $ one finger of MC1
+xdummy12 vss vss vss vss sg13_lv_nmos w=10u l=4u ng=1 $ one finger of MC1
 .ends sense_mirror
