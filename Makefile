@@ -27,10 +27,10 @@ signoff:
 	signoff run $(CONFIG)
 
 # records outside CI, committed with the command that made them
-crossings:
+crossings: layout
 	tclsh records/crossings.tcl
 
-saturation:
+saturation: layout
 	tclsh records/saturation.tcl
 
 include sizing/sizing.mk

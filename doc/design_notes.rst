@@ -11,7 +11,11 @@ Gate drive for M1
 The plan had A1 drive M1's gate directly or through an nMOS source
 follower, chosen by two lookup-table checks (``make size``, which runs
 ``sizing/drive_check.tcl`` on the tables of ``make lut``). With M1 as
-built (W = 36 um, L = 26 um) the checks give:
+first built (W = 36 um, L = 26 um) the checks gave the table below. With
+M1 at its present 48 um they give 50.6 nA of leakage, a gate of 6.7 mV,
+direct drive failing by 296 mV and the follower passing by 135 mV, so the
+decision stands. The tables look M1 up as one 26 um device, which leaks
+more than the stack (40 nA in a trial deck of the stack).
 
 ========================================  ==========  ===============
 Check                                     Figure      Result
@@ -133,16 +137,30 @@ Landed design                                          0.367 %
 
 Attempt 1 lowers MC1's saturation voltage but leaves vcas too high, so M1
 gains the headroom that MC1 still lacks. Attempt 2 mends the tracking. The
-vcas branch now carries I/8 from the sensing replica xm3 through a diode
-connected 1:8 replica of MC1 at 32 times its current density (xmc5), which
-sits on a replica of M1 three times too wide for its current (xm4, gate on
-the shared gate). The replica carries a third of its saturation current, so
-it runs in triode a little below M1's knee, and xmc5's extra gate drive puts
-M1's drain just above it. M1's drain then moves from 0.12 V at 60.6 nA to
-0.19 V at 4.895 uA (saturation deck, typical), close to the stack's own
-saturation voltage. Attempt 3 is the design as built. Its leakage at
-VGS = 0 and fast_hot is 40 nA, and the gate at 60.6 nA sits 17 mV above
+vcas branch carries I/8 from the sensing replica xm3 through a diode
+connected 1:8 replica of MC1 at a higher current density (xmc5), which sits
+on a replica of M1 three times too wide for its current (xm4, gate on the
+shared gate). The replica carries a third of its saturation current, so it
+runs in triode a little below M1's knee, and xmc5's extra gate drive puts
+M1's drain just above it. Attempt 3 is the design as built. Its leakage at
+VGS = 0 and fast_hot is 40 nA, and the gate at 60.6 nA sits 16 mV above
 vss there (trial deck).
+
+The review of the changed design (row 20 of the design review) found that
+the single-finger replica xm3, 6 um wide against M1's 12 um fingers,
+carried about a tenth of M1's current rather than an eighth, because a
+narrow finger carries less current per width, and by a ratio that moves
+with the corner. xm3 now keeps M1's 12 um fingers and scales by length, as
+six 8.66 um segments. We first drew the triode replica xm4 and A1's driver
+diode the same way, but their gate area grew fourfold and the A1 margin fell
+by 10 deg (a1_loop, typical, schematic), so they stay as before. xm4 is one
+18 um finger, wide enough that the narrow-finger effect is small, and the
+driver diode's ratio sets only the loop gain. With the branch current now a
+true eighth, xmc5 went from 32 to 22 times MC1's density, in three 4 um
+segments of three fingers, for four times the area of the first replica,
+which the review found to set most of vcas's mismatch. At the compliance
+point the copy shift is now 0.060 % (compliance bench, slow_cold,
+schematic).
 
 We also tried other splits of the vcas branch. A replica gated from vcas
 instead of the gate, a deeper triode (six times too wide), and xmc5 at
@@ -153,13 +171,12 @@ moves the copy by 0.027 % for ce from 0.35 to 0.30 V at slow_cold), and
 carries the three attempts as out of reach.
 
 The table below is the saturation margin of each device as built, from
-``make saturation``. At full scale every device is saturated at slow_cold.
-At typical MC1 is 4 mV short, at fast_hot M1 and MC1 are 2 and 34 mV short,
-and at the compliance point MC1 is 35 mV short at slow_cold. At 60.6 nA
-M1's top segment is 7 to 23 mV short of its ``vdss`` while MC1 has 140 mV to
-spare, because the branch cannot raise vcas at the low end without raising
-it more at the top. The copy error stays within 0.18 % at every corner
-(transfer bench).
+``make saturation`` on the schematic. At full scale every device is
+saturated at typical and slow_cold. At fast_hot the stack needs about
+0.34 V against the 0.30 V that ce has at full scale, so M1 and MC1 are 9 and
+27 mV short. At 60.6 nA M1's top segment is up to 16 mV short of its
+``vdss`` (fast_hot) while MC1 has 130 mV to spare, because the branch cannot
+raise vcas at the low end without raising it more at the top.
 
 .. include:: ../records/saturation.rst
 
@@ -197,6 +214,88 @@ A probe in the deck costs the saves of the control section: after
 ``reset`` ngspice keeps only the probe's vector. The benches that read the
 copy therefore list their saves as ``.save`` cards, and include the probe
 from ``benches/copy_probe.spice``.
+
+Noise above the stretch row
+---------------------------
+
+The first cut read 0.45, 0.41 and 0.54 nA rms at typical, slow_cold and
+fast_hot (noise bench, schematic) against the 0.3 nA stretch row. The
+largest output contributions over 0.1 Hz to 1 kHz at typical were A1's
+folding sinks xn1 and xn2 (about 19 uV rms each, almost all flicker), A2's
+input pair (about 11.4 uV each) and A1's input pair (about 11 uV). At
+fast_hot Rf is only 68 kOhm, which makes A2's noise larger in current terms
+but leaves A1's as it is, so both amplifiers had to give.
+
+We made one resizing attempt. A1's folding sinks went to 16 um in two 8 um
+segments at gm/ID 13 (128 um2 each), its input pair to 64 um by 8 um and its
+pMOS load to 16 um by 8 um. A2's input pair went to 48 um by 4 um (gm/ID
+29), its folding sinks and output sink to 26 um in three segments at
+gm/ID 14, and its top mirror to L = 8 um. The larger input pair and the
+longer top mirror cost A2 about 14 deg of margin at fast_hot, which a
+3.5 pF Miller capacitor (from 2.5 pF) won back. Quiescent power went from
+10.04 to 10.2 uW (power bench, typical).
+
+============================  ======================  ======================
+Row (schematic)               Before                  After
+============================  ======================  ======================
+Noise, nA rms (typ/slow/fast) 0.447 / 0.409 / 0.542   0.247 / 0.237 / 0.283
+A2 margin, deg                69.6 / 74.5 / 63.5      64.4 / 69.4 / 58.5
+A1 margin, deg                74.2 / 73.3 / 75.4      67.1 / 65.9 / 69.0
+============================  ======================  ======================
+
+The figures after are from the noise, a2_loop and a1_loop benches with the
+long devices already stacked (next section) but before the mirror and vcas
+changes of the section above. The stretch row now holds at every corner.
+
+Long devices of A1 and A2
+-------------------------
+
+The noise attempt first drew A2's folding sinks, its bias diode and its
+output sink as single devices at L = 26 um, and A1's sinks at 16 um,
+outside the length range that we hold the models to. They are now stacks
+of three 8.66 um and two 8 um segments, with the diodes stacked the same
+way. Every figure moved by less than 0.5 deg or 0.001 nA (noise, a1_loop,
+a2_loop, transfer, power and startup benches, three corners, schematic),
+and each top segment keeps 30 to 71 mV of saturation margin (trial deck).
+
+Gate capacitance of the replicas
+--------------------------------
+
+Drawing the vcas branch's triode replica xm4 and A1's driver diode with
+M1's 12 um fingers at twice the length made their gate area four times
+larger, and with it the load on the gate. The A1 margin fell from 67 to
+57 deg at typical (a1_loop, schematic). Only the sensing replica xm3 is
+drawn that way now, and the margin is 64 deg at typical and 63 deg at
+slow_cold.
+
+Drawing the blocks
+------------------
+
+A few traps of the kit's PCells and of the flow cost runs while drawing
+``sense_mirror`` and ``tia_amp``.
+
+- The nmos PCell's source and drain strips are 0.16 um wide, too narrow for
+  a Via1, so they are widened to 0.29 um under each via.
+- Where substrate-tie strips cross the tie ring their contacts must stay
+  apart, or Cnt.b fails.
+- A stack of series segments can be drawn as one nmos PCell with ng set
+  to the segment count and its inner strips left open. Magic extracts it as
+  series devices. Where a stack has two fingers in parallel (ng = 2 in the
+  schematic) the inner nodes of both rows must be joined, because netgen
+  merges parallel devices but not parallel series chains.
+- A2's ib pin is a pMOS diode, so its 250 nA is pulled out of the pin. A
+  block bench that pushed it in left A2 unbiased.
+- ``gds2_write_timestamps = False`` keeps the GDS byte-identical from one
+  build to the next.
+
+The mirror is drawn as four rows of six single-finger units in a checkerboard
+whose upper half is the point reflection of the lower, so that M1, M2 and
+every segment of each share one centroid, with a dummy at each row end. The
+cascodes sit in a row below and a row above, in four-finger units (ABAB over
+BABA). Three substrate-tie rows run through the array, and a tie ring
+surrounds it, which keeps every N+ area within 12.7 um of a tie (script's
+own figure). The extracted wiring is symmetric to 0.02 fF on d1 and d2 and
+exactly on ce and sum.
 
 Bench measures
 --------------

@@ -11,7 +11,16 @@ row 12 from a second reading of the plan's verification section. Rows 13 to
 from the lookup tables, with no simulation, by a reviewer who had only the
 specification and the plan. Rows 17 to 19 come from a review of the first
 cut by simulation (operating points with PSP's ``vds`` and ``vdss``,
-``.noise`` by device, the copy at forced ce).
+``.noise`` by device, the copy at forced ce). Rows 20 to 23 come from a
+review of the changed vcas generator by a reviewer who had only the
+specification and the changed design, working headroom, range and start-up
+through schematic simulations at the three corners and the hot crossings.
+It found no fault that breaks a binding row. Its cases that held: the vcas
+branch keeps 0.66 V across xp4 at 4.895 uA and slow_cold, the loop still
+reaches 61 nA at fast_hot with the gate at 16 mV, start-up settles in 0.31
+to 0.53 ms at slow_cold, fast_hot and both hot low-supply crossings with no
+state of the gate high and vcas low, and the A1 margin stays at 66 deg or
+more.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +186,52 @@ cut by simulation (operating points with PSP's ``vds`` and ``vdss``,
        read the current into fb with ``.probe``. It agrees with the old
        reading within 0.04 % of 60.6 nA at every corner.
      - transfer, mismatch, power, compliance
+   * - 19
+     - Noise reads 0.41 to 0.54 nA against the 0.3 nA stretch row. A1's
+       folding sinks give about 19 uV rms each at the output, almost all
+       flicker, A2's input pair 11.4 uV each and A1's input pair 11 uV.
+     - stretch row
+     - One resizing attempt: larger, longer folding sinks at gm/ID 13 to 14
+       and larger input pairs in both amplifiers, with A2's Miller
+       capacitor at 3.5 pF to keep its margin. Noise is now 0.25 to
+       0.28 nA, at 10.2 uW.
+     - noise at every corner, noise_stretch, a2_loop, power
+   * - 20
+     - The 1:8 replicas of M1 in the vcas branch and A1's driver were single
+       6 um fingers against M1's 12 um fingers, and carried a tenth of M1's
+       current, not an eighth (490 nA at 4.867 uA). xmc5 then ran at 27
+       rather than 32 times MC1's density.
+     - minor
+     - xm3 keeps M1's 12 um fingers and scales by length, as six 8.66 um
+       segments. xm4 and the driver diode stay single fingers, because
+       drawn the same way they cost 10 deg of A1 margin in gate area. xmc5
+       was retuned to 22 times MC1's density.
+     - ``make saturation``, transfer
+   * - 21
+     - Mismatch in the vcas branch: over 12 samples at slow_cold vcas moves
+       by 5.5 mV and M1's drain by 4.4 mV at 1 sigma, so the saturation
+       margins at full scale fall to -2 mV (M1) and -0.3 mV (MC1) at mean
+       less 3 sigma. xmc5 had 2.5 um2.
+     - costs margin
+     - xmc5 in three segments of three fingers (32 um2), xp3 and xp4 at
+       4 um by 4 um. The copy itself is not moved by vcas while the stack
+       is near saturation (copy_mismatch rows).
+     - mismatch, copy_mismatch_high
+   * - 22
+     - At the hot corners the stack cannot stay saturated at full scale even
+       with ce at its normal 0.30 V. It needs about 0.34 V (M1 0.21 V, MC1
+       0.126 V). With ce at 0.25 V the copy shift is 0.278 % at ss, 70 C,
+       1.08 V, against 0.061 % at slow_cold, so slow_cold is not the worst
+       compliance corner.
+     - costs margin
+     - None within M1's leakage. The compliance bench also runs at the
+       crossings, so the hot figures are on record. The copy error at full
+       scale stays below 0.01 % there.
+     - ``make crossings``, compliance_saturation
+   * - 23
+     - At 60.6 nA M1's top segment is 7 to 25 mV short of saturation at
+       every corner while MC1 has 130 to 180 mV to spare.
+     - minor
+     - The true 1:8 xm3 raised M1's drain at the low end by 6 to 7 mV.
+       The copy error at 60.6 nA is 0.2 % at most (fast_hot).
+     - transfer, copy_error_low

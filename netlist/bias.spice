@@ -14,11 +14,11 @@ xpvm vm vm vdd vdd sg13_lv_pmos w=3.68u l=4u ng=4 $ same density as xpd at 545 n
 
 * tracking cascode gate
 * xm3 copies the sense current at 1:8 into the vcas branch. There a 1:8
-* replica of MC1 at 20 times its current density sits on a replica of M1
+* replica of MC1 at 22 times its current density sits on a replica of M1
 * three times too wide for its current, which therefore runs in triode. M1's
-* drain then follows the stack's saturation voltage over the range. The
-* replicas of M1 keep its 12 um fingers and scale by length, because a
-* narrower finger carries less current per width.
+* drain then follows the stack's saturation voltage over the range. xm3
+* keeps M1's 12 um fingers and scales by length, because a narrower finger
+* carries less current per width and would set a ratio near 1:10.
 xm3a p3 gate m31 vss sg13_lv_nmos w=12u l=8.66u $ one M1 finger at twice its length, 1:8
 xm3b m31 gate m32 vss sg13_lv_nmos w=12u l=8.66u $ segment
 xm3c m32 gate m33 vss sg13_lv_nmos w=12u l=8.66u $ segment
@@ -27,13 +27,10 @@ xm3e m34 gate m35 vss sg13_lv_nmos w=12u l=8.66u $ segment
 xm3f m35 gate vss vss sg13_lv_nmos w=12u l=8.66u $ segment
 xp3 p3 p3 vdd vdd sg13_lv_pmos w=4u l=4u $ up to 612 nA, gm/ID 14, area for matching
 xp4 vcas p3 vdd vdd sg13_lv_pmos w=4u l=4u $ 1:1
-xmc5a vcas vcas mc51 vss sg13_lv_nmos w=3u l=4u ng=3 $ MC1 at 1:8 and 20 times its density
-xmc5b mc51 vcas mc52 vss sg13_lv_nmos w=3u l=4u ng=3 $ segment
-xmc5c mc52 vcas tri vss sg13_lv_nmos w=3u l=4u ng=3 $ segment
-xm4a tri gate m41 vss sg13_lv_nmos w=36u l=8.66u ng=3 $ three M1 fingers at twice their length, 3:8, triode
-xm4b m41 gate m42 vss sg13_lv_nmos w=36u l=8.66u ng=3 $ segment
-xm4c m42 gate m43 vss sg13_lv_nmos w=36u l=8.66u ng=3 $ segment
-xm4d m43 gate m44 vss sg13_lv_nmos w=36u l=8.66u ng=3 $ segment
-xm4e m44 gate m45 vss sg13_lv_nmos w=36u l=8.66u ng=3 $ segment
-xm4f m45 gate vss vss sg13_lv_nmos w=36u l=8.66u ng=3 $ segment
+xmc5a vcas vcas mc51 vss sg13_lv_nmos w=2.7u l=4u ng=3 $ MC1 at 1:8 and 22 times its density
+xmc5b mc51 vcas mc52 vss sg13_lv_nmos w=2.7u l=4u ng=3 $ segment
+xmc5c mc52 vcas tri vss sg13_lv_nmos w=2.7u l=4u ng=3 $ segment
+xm4a tri gate m4b vss sg13_lv_nmos w=18u l=8.66u $ M1 segment at 3:8, triode, wide finger
+xm4b m4b gate m4c vss sg13_lv_nmos w=18u l=8.66u $ segment
+xm4c m4c gate vss vss sg13_lv_nmos w=18u l=8.66u $ segment
 .ends bias

@@ -16,6 +16,7 @@ set crossings {
     ff_hot_low_wcs   "ff, 70 C, 1.08 V, wcs"
     ff_cold          "ff, 0 C, 1.2 V, typical passives"
     ss_hot           "ss, 70 C, 1.2 V, typical passives"
+    ss_hot_low       "ss, 70 C, 1.08 V, typical passives"
     sf_cold          "sf, 0 C, 1.2 V, typical passives"
     sf_hot           "sf, 70 C, 1.2 V, typical passives"
     fs_cold          "fs, 0 C, 1.2 V, typical passives"
@@ -28,6 +29,7 @@ set benches {
     a1_loop  "control_amp (A1 loop)"
     a2_loop  "tia_amp (A2 loop)"
     startup  "bias start-up"
+    compliance "sense_mirror and bias, ce at 0.30 and 0.25 V"
 }
 
 # rows that the specification states at one corner only
@@ -39,7 +41,8 @@ lappend lines ""
 lappend lines "Crossings"
 lappend lines "========="
 lappend lines ""
-lappend lines "Schematic runs of \`\`signoff sim records/records.toml BENCH --corner CROSSING\`\`,"
+lappend lines "Runs of \`\`signoff sim records/records.toml BENCH --corner CROSSING\`\`, with"
+lappend lines "sense_mirror and tia_amp extracted and the other blocks as schematics,"
 lappend lines "one for each bench and crossing, made by \`\`$command\`\`. A binding row missed"
 lappend lines "here is a failure of the design. Rows that the specification states at one"
 lappend lines "corner only are listed but not counted. Stretch rows gate nothing."

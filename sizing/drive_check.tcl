@@ -4,7 +4,7 @@
 source [file join [file dirname [info script]] lut_lib.tcl]
 
 set vdd 1.08
-set m1 {length 26 width 36 vds 0.12}
+set m1 {length 26 width 48 vds 0.12}
 set direct_current 60.6e-9
 set direct_headroom 0.030
 set follower_current 4.895e-6
