@@ -6,7 +6,7 @@ endif
 export PDK := ihp-sg13g2
 CONFIG := signoff/nantrode.toml
 
-.PHONY: all transfer test lut size layout signoff bench crossings saturation clean
+.PHONY: all transfer test lut size layout rules pictures signoff bench crossings saturation clean
 
 # main job: the transfer curve at typical
 all: transfer
@@ -35,6 +35,7 @@ saturation: layout
 
 include sizing/sizing.mk
 include layout/layout.mk
+include layout/rules.mk
 
 clean:
 	rm -rf build
