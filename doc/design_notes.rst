@@ -14,8 +14,9 @@ follower, chosen by two lookup-table checks (``make size``, which runs
 first built (W = 36 um, L = 26 um) the checks gave the table below. With
 M1 at its present 48 um they give 50.6 nA of leakage, a gate of 6.7 mV,
 direct drive failing by 296 mV and the follower passing by 135 mV, so the
-decision stands. The tables look M1 up as one 26 um device, which leaks
-more than the stack (40 nA in a trial deck of the stack).
+decision stands. These figures looked M1 up as one 26 um device. Looked up
+as its stack of three 8.66 um segments, M1 leaks 35.1 nA at VGS = 0 and
+fast_hot, direct drive fails by 282 mV and the follower passes by 110 mV.
 
 ========================================  ==========  ===============
 Check                                     Figure      Result
@@ -64,8 +65,13 @@ The kit's MOS models are fitted for L up to 10 um, and M1 was first drawn
 as one 26 um device. M1, M2 and the two 1:8 replicas are now stacks of
 three 8.66 um segments. The stack behaves like the long device and leaks
 less at fast_hot (14.7 nA against 21.3 nA at VGS = 0, W = 26 um, from a
-trial run of both), because each segment keeps its own halo. The sizing
-script still looks the stack up as one 26 um device.
+trial run of both), because each segment keeps its own halo. The lookup
+tables first held single devices up to 26 um and looked the stack up as one
+of them. They now hold single devices up to 10 um and sweep each stack
+shape that the netlists use (2 x 8, 3 x 4, 3 x 8.66 and 6 x 8.66 um) as
+series segments. The stack runs 13 to 25 mV higher in VGS and about 30 mV
+higher in saturation voltage than a single 26 um device (188 against 157 mV
+for M1 at 4.895 uA, ``make size``, typical).
 
 The stack weighs its segments' mismatch unevenly, because the top segment
 is saturated and the others are not. At the same 676 um2 the copy error at

@@ -79,11 +79,10 @@ foreach {corner description} $crossings {
                 lappend missed "$name $state, $value"
             }
         }
-        if {![llength $met] && ![llength $missed]} {
+        if {![dict size [dict get $run figures]]} {
             set result "no figure"
             incr failures
-            set first [lindex [split [dict get $run output] \n] 0]
-            lappend missed $first
+            lappend missed [lindex [split [dict get $run output] \n] 0]
         } elseif {[llength $missed]} {
             set result "missed"
             incr failures

@@ -1,76 +1,103 @@
-# Device choices for size.tcl (L in um, I in A, JD in A/um, VDS in V)
-# Each device is sized at the current it carries at its hardest point,
-# at typical unless a corner is given. M1, M2 and the 1:8 replicas are stacks
-# of three 8.66 um segments, looked up as one 26 um device. So are xnbias,
-# xfoldsum, xfoldref and xsink of tia_amp. xnb, xn1 and xn2 of control_amp
-# are two 8 um segments, looked up as one 16 um device.
+# Device choices for size.tcl, one line for every MOS device of the four blocks
+#
+#   device NAME nmos|pmos -block BLOCK -l L [-stack N] -i I -vds VDS [-corner CORNER] BASIS
+#   dummy  NAME nmos|pmos -block BLOCK -l L [-stack N] -w W
+#
+# NAME is the instance name in the netlist. A series stack goes by its name
+# without the segment letter (xm1 for xm1a, xm1b and xm1c), with -l the
+# length of one segment and -stack the number of segments. The tables hold
+# every stack shape as its own measured stack (column N), so a stack is never
+# looked up as one long device. W is the width of one segment, as written.
+# I (A) is the current at the device's hardest point and VDS (V) is across
+# the whole stack, at typical unless a corner is given. BASIS is the figure
+# the device is sized for:
+#
+#   -gmid G              gm/ID (1/V)
+#   -jd J                ID/W (A/um)
+#   -vgs V               VGS (V)
+#   -vdsat V             Vdsat (V)
+#   -area A              W N L (um2)
+#   -w W                 W (um)
+#   -of DEVICE -ratio R  R times the W/L of DEVICE (BLOCK/NAME in another block)
+#
+# Each value carries the digits that reproduce the written W, on the tables
+# of make lut, within the kit's 0.005 um grid. Its reason follows as a comment.
 
 # sense_mirror
-# M1 and M2: the widest W/L whose leakage at VGS = 0 and fast_hot stays near
-# 40 nA, below 60.6 nA. MC1 and MC2: weak inversion at full scale, so that
-# their saturation voltage sits near its floor.
-device M1  nmos -l 26 -i 4.895e-6 -jd [expr {4.895e-6 / 48}] -vds 0.2 -block sense_mirror
-device M2  nmos -l 26 -i 4.895e-6 -jd [expr {4.895e-6 / 48}] -vds 0.2 -block sense_mirror
-device MC1 nmos -l 4 -i 4.895e-6 -jd [expr {4.895e-6 / 160}] -vds 0.12 -block sense_mirror
-device MC2 nmos -l 4 -i 4.895e-6 -jd [expr {4.895e-6 / 160}] -vds 0.12 -block sense_mirror
+device xm1  nmos -block sense_mirror -l 8.66 -stack 3 -i 4.895e-6 -vds 0.2 -area 1247.04 ;# copy mismatch
+device xm2  nmos -block sense_mirror -l 8.66 -stack 3 -i 4.895e-6 -vds 0.2 -of xm1 -ratio 1 ;# copy
+device xmc1 nmos -block sense_mirror -l 4 -i 4.895e-6 -vds 0.12 -jd 3.0594e-8 ;# weak inversion, low Vdsat
+device xmc2 nmos -block sense_mirror -l 4 -i 4.895e-6 -vds 0.12 -of xmc1 -ratio 1 ;# matches xmc1
+
+# sense_mirror dummies at the row ends
+dummy xdummy1  nmos -block sense_mirror -l 8.66 -w 12 ;# one M1 finger
+dummy xdummy2  nmos -block sense_mirror -l 8.66 -w 12 ;# one M1 finger
+dummy xdummy3  nmos -block sense_mirror -l 8.66 -w 12 ;# one M1 finger
+dummy xdummy4  nmos -block sense_mirror -l 8.66 -w 12 ;# one M1 finger
+dummy xdummy5  nmos -block sense_mirror -l 8.66 -w 12 ;# one M1 finger
+dummy xdummy6  nmos -block sense_mirror -l 8.66 -w 12 ;# one M1 finger
+dummy xdummy7  nmos -block sense_mirror -l 8.66 -w 12 ;# one M1 finger
+dummy xdummy8  nmos -block sense_mirror -l 8.66 -w 12 ;# one M1 finger
+dummy xdummy9  nmos -block sense_mirror -l 4 -w 10 ;# one MC1 finger
+dummy xdummy10 nmos -block sense_mirror -l 4 -w 10 ;# one MC1 finger
+dummy xdummy11 nmos -block sense_mirror -l 4 -w 10 ;# one MC1 finger
+dummy xdummy12 nmos -block sense_mirror -l 4 -w 10 ;# one MC1 finger
 
 # control_amp bias
-device xpb  pmos -l 4  -i 250e-9 -jd [expr {250e-9 / 2}] -vds 0.4 -block control_amp
-device xpn  pmos -l 4  -i 250e-9 -jd [expr {250e-9 / 2}] -vds 0.6 -block control_amp
-device xpcb pmos -l 4  -i 250e-9 -jd [expr {250e-9 / 2}] -vds 0.6 -block control_amp
-device xnb  nmos -l 16 -i 250e-9 -jd [expr {250e-9 / 1.33}] -vds 0.4 -block control_amp
-device xncb nmos -l 10 -i 250e-9 -jd [expr {250e-9 / 0.25}] -vds 0.4 -block control_amp
+device xpb  pmos -block control_amp -l 4 -i 250e-9 -vds 0.4 -gmid 14.665 ;# mirror matching
+device xpn  pmos -block control_amp -l 4 -i 250e-9 -vds 0.6 -of xpb -ratio 1 ;# one unit
+device xpcb pmos -block control_amp -l 4 -i 250e-9 -vds 0.6 -of xpb -ratio 1 ;# one unit
+device xncb nmos -block control_amp -l 10 -i 250e-9 -vds 0.4 -vgs 0.408 ;# vcn, fold nodes near 0.23 V
 
 # control_amp signal path
-device xpt  pmos -l 4 -i 2e-6   -jd [expr {2e-6 / 16}] -vds 0.4 -block control_amp
-device xp1  pmos -l 8 -i 1e-6   -jd [expr {1e-6 / 64}] -vds 0.6 -block control_amp
-device xp2  pmos -l 8 -i 1e-6   -jd [expr {1e-6 / 64}] -vds 0.6 -block control_amp
-device xn1  nmos -l 16 -i 1.5e-6 -jd [expr {1.5e-6 / 8}] -vds 0.2 -block control_amp
-device xn2  nmos -l 16 -i 1.5e-6 -jd [expr {1.5e-6 / 8}] -vds 0.2 -block control_amp
-device xnc1 nmos -l 1 -i 0.5e-6 -jd [expr {0.5e-6 / 4}] -vds 0.4 -block control_amp
-device xnc2 nmos -l 1 -i 0.5e-6 -jd [expr {0.5e-6 / 4}] -vds 0.4 -block control_amp
-device xpl1 pmos -l 8 -i 0.5e-6 -jd [expr {0.5e-6 / 16}] -vds 0.4 -block control_amp
-device xpl2 pmos -l 8 -i 0.5e-6 -jd [expr {0.5e-6 / 16}] -vds 0.2 -block control_amp
+device xpt  pmos -block control_amp -l 4 -i 2e-6 -vds 0.4 -of xpb -ratio 8 ;# eight units
+device xp1  pmos -block control_amp -l 8 -i 1e-6 -vds 0.6 -area 512 ;# 1/f noise, offset
+device xp2  pmos -block control_amp -l 8 -i 1e-6 -vds 0.6 -of xp1 -ratio 1 ;# matches xp1
+device xn1  nmos -block control_amp -l 8 -stack 2 -i 1.5e-6 -vds 0.2 -gmid 12.941 ;# noise, gm/ID 13
+device xn2  nmos -block control_amp -l 8 -stack 2 -i 1.5e-6 -vds 0.2 -of xn1 -ratio 1 ;# matches xn1
+device xnb  nmos -block control_amp -l 8 -stack 2 -i 250e-9 -vds 0.4 -of xn1 -ratio [expr {1.0 / 6}] ;# sinks at 1:6
+device xnc1 nmos -block control_amp -l 1 -i 0.5e-6 -vds 0.4 -jd 1.25e-7 ;# weak inversion, low Vdsat
+device xnc2 nmos -block control_amp -l 1 -i 0.5e-6 -vds 0.4 -of xnc1 -ratio 1 ;# matches xnc1
+device xpl1 pmos -block control_amp -l 8 -i 0.5e-6 -vds 0.4 -area 128 ;# 1/f noise
+device xpl2 pmos -block control_amp -l 8 -i 0.5e-6 -vds 0.2 -of xpl1 -ratio 1 ;# mirror
 
-# control_amp gate driver at full scale, 4.895 uA / 8, slowest corner
-device xpd pmos -l 4  -i 612e-9 -jd [expr {612e-9 / 1}] -vds 0.6 -corner slow_cold -block control_amp
-device xmd nmos -l 26 -i 612e-9 -jd [expr {612e-9 / 6}] -vds 0.3 -corner slow_cold -block control_amp
+# control_amp gate driver at full scale, 4.895 uA / 8
+device xpd pmos -block control_amp -l 4 -i 612e-9 -vds 0.6 -corner slow_cold -vgs 0.637 ;# A1 output swing
+device xmd nmos -block control_amp -l 8.66 -stack 3 -i 612e-9 -vds 0.3 -corner slow_cold \
+    -of sense_mirror/xm1 -ratio 0.125 ;# M1 at 1:8
 
-# bias
-device xn0  nmos -l 4  -i 250e-9 -jd [expr {250e-9 / 2}] -vds 0.3 -block bias
-device xna1 nmos -l 4  -i 250e-9 -jd [expr {250e-9 / 2}] -vds 0.6 -block bias
-device xna2 nmos -l 4  -i 250e-9 -jd [expr {250e-9 / 2}] -vds 0.6 -block bias
-device xnvm nmos -l 4  -i 250e-9 -jd [expr {250e-9 / 2}] -vds 0.6 -block bias
-device xpvm pmos -l 4  -i 250e-9 -jd [expr {250e-9 / 3.68}] -vds 0.4 -block bias
-# vcas branch: MC1 at 1:8 and 22 times its density, on a 3:8 replica of M1
-# that carries one third of its saturation current and so runs in triode.
-# xm3 is drawn with M1's 12 um fingers at twice its length, and is looked
-# up here as the equivalent width at 26 um. xmc5 is three 4 um segments of
-# 2.7 um, looked up as the equivalent 0.9 um at 4 um.
-device xm3  nmos -l 26 -i 612e-9 -jd [expr {612e-9 / 6}] -vds 0.6 -block bias
-device xp3  pmos -l 4  -i 612e-9 -jd [expr {612e-9 / 4}] -vds 0.4 -block bias
-device xp4  pmos -l 4  -i 612e-9 -jd [expr {612e-9 / 4}] -vds 0.6 -block bias
-device xmc5 nmos -l 4  -i 612e-9 -jd [expr {612e-9 / 0.9}] -vds 0.2 -block bias
-device xm4  nmos -l 26 -i 612e-9 -jd [expr {612e-9 / 18}] -vds 0.05 -block bias
+# bias reference and mirrors
+device xn0  nmos -block bias -l 4 -i 250e-9 -vds 0.3 -gmid 22.22 ;# mirror matching
+device xna1 nmos -block bias -l 4 -i 250e-9 -vds 0.6 -of xn0 -ratio 1 ;# one unit
+device xna2 nmos -block bias -l 4 -i 250e-9 -vds 0.6 -of xn0 -ratio 1 ;# one unit
+device xnvm nmos -block bias -l 4 -i 250e-9 -vds 0.6 -of xn0 -ratio 1 ;# one unit
+device xpvm pmos -block bias -l 4 -i 250e-9 -vds 0.4 -jd 6.8e-8 ;# xpd's density at 68 nA
+
+# bias vcas branch, at 4.895 uA / 8 in M1's replica
+device xm3  nmos -block bias -l 8.66 -stack 6 -i 612e-9 -vds 0.6 -of sense_mirror/xm1 -ratio 0.125 ;# M1 at 1:8
+device xp3  pmos -block bias -l 4 -i 612e-9 -vds 0.4 -area 16 ;# mirror matching
+device xp4  pmos -block bias -l 4 -i 612e-9 -vds 0.6 -of xp3 -ratio 1 ;# 1:1
+device xmc5 nmos -block bias -l 4 -stack 3 -i 612e-9 -vds 0.2 -jd 2.267e-7 ;# 22 times MC1's density
+device xm4  nmos -block bias -l 8.66 -stack 3 -i 612e-9 -vds 0.05 -of sense_mirror/xm1 -ratio 0.375 ;# triode, M1 at 3:8
 
 # tia_amp bias
-device xbias    pmos -l 4  -i 250e-9 -jd [expr {250e-9 / 1}] -vds 0.4 -block tia_amp
-device xnfeed   pmos -l 4  -i 250e-9 -jd [expr {250e-9 / 1}] -vds 0.6 -block tia_amp
-device xcfeed   pmos -l 4  -i 250e-9 -jd [expr {250e-9 / 1}] -vds 0.6 -block tia_amp
-device xnbias   nmos -l 26 -i 250e-9 -jd [expr {250e-9 / 2.73}] -vds 0.4 -block tia_amp
-device xcbias   nmos -l 10 -i 250e-9 -jd [expr {250e-9 / 0.25}] -vds 0.6 -block tia_amp
+device xbias  pmos -block tia_amp -l 4 -i 250e-9 -vds 0.4 -gmid 11.257 ;# mirror matching
+device xnfeed pmos -block tia_amp -l 4 -i 250e-9 -vds 0.6 -of xbias -ratio 1 ;# one unit
+device xcfeed pmos -block tia_amp -l 4 -i 250e-9 -vds 0.6 -of xbias -ratio 1 ;# one unit
+device xcbias nmos -block tia_amp -l 10 -i 250e-9 -vds 0.6 -vgs 0.405 ;# fold nodes 0.2 V up
 
 # tia_amp first stage
-device xtail    pmos -l 4  -i 500e-9 -jd [expr {500e-9 / 2}] -vds 0.4 -block tia_amp
-device xinsum   pmos -l 4  -i 250e-9 -jd [expr {250e-9 / 48}] -vds 0.4 -block tia_amp
-device xinref   pmos -l 4  -i 250e-9 -jd [expr {250e-9 / 48}] -vds 0.4 -block tia_amp
-device xfoldsum nmos -l 26 -i 500e-9 -jd [expr {500e-9 / 5.46}] -vds 0.2 -block tia_amp
-device xfoldref nmos -l 26 -i 500e-9 -jd [expr {500e-9 / 5.46}] -vds 0.2 -block tia_amp
-device xcassum  nmos -l 1  -i 250e-9 -jd [expr {250e-9 / 4}] -vds 0.4 -block tia_amp
-device xcasref  nmos -l 1  -i 250e-9 -jd [expr {250e-9 / 4}] -vds 0.4 -block tia_amp
-device xtopsum  pmos -l 8  -i 250e-9 -jd [expr {250e-9 / 12}] -vds 0.4 -block tia_amp
-device xtopref  pmos -l 8  -i 250e-9 -jd [expr {250e-9 / 12}] -vds 0.4 -block tia_amp
+device xtail    pmos -block tia_amp -l 4 -i 500e-9 -vds 0.4 -of xbias -ratio 2 ;# two units
+device xinsum   pmos -block tia_amp -l 4 -i 250e-9 -vds 0.4 -area 192 ;# 1/f noise
+device xinref   pmos -block tia_amp -l 4 -i 250e-9 -vds 0.4 -of xinsum -ratio 1 ;# matches xinsum
+device xfoldsum nmos -block tia_amp -l 8.66 -stack 3 -i 500e-9 -vds 0.2 -gmid 14.14 ;# noise, gm/ID 14
+device xfoldref nmos -block tia_amp -l 8.66 -stack 3 -i 500e-9 -vds 0.2 -of xfoldsum -ratio 1 ;# matches xfoldsum
+device xnbias   nmos -block tia_amp -l 8.66 -stack 3 -i 250e-9 -vds 0.4 -of xfoldsum -ratio 0.5 ;# sinks at 1:2
+device xcassum  nmos -block tia_amp -l 1 -i 250e-9 -vds 0.4 -jd 6.25e-8 ;# weak inversion, low Vdsat
+device xcasref  nmos -block tia_amp -l 1 -i 250e-9 -vds 0.4 -of xcassum -ratio 1 ;# matches xcassum
+device xtopsum  pmos -block tia_amp -l 8 -i 250e-9 -vds 0.4 -gmid 20.668 ;# noise, VSG near xdrive's
+device xtopref  pmos -block tia_amp -l 8 -i 250e-9 -vds 0.4 -of xtopsum -ratio 1 ;# mirror
 
-# tia_amp output stage, at out = 0.95 V and 5.4 uA, slow_cold
-device xdrive   pmos -l 1  -i 5.4e-6 -jd [expr {5.4e-6 / 60}] -vds 0.12 -corner slow_cold -block tia_amp
-device xsink    nmos -l 26 -i 500e-9 -jd [expr {500e-9 / 5.46}] -vds 0.3 -block tia_amp
+# tia_amp output stage, at out = 0.95 V and 5.4 uA
+device xdrive pmos -block tia_amp -l 1 -i 5.4e-6 -vds 0.12 -corner slow_cold -jd 9e-8 ;# weak inversion, low Vdsat
+device xsink  nmos -block tia_amp -l 8.66 -stack 3 -i 500e-9 -vds 0.3 -of xfoldsum -ratio 1 ;# class-A load, 1:1

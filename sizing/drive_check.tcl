@@ -4,7 +4,8 @@
 source [file join [file dirname [info script]] lut_lib.tcl]
 
 set vdd 1.08
-set m1 {length 26 width 48 vds 0.12}
+# M1 is three 8.66 um segments, looked up as that stack
+set m1 {segments 3 length 8.66 width 48 vds 0.12}
 set direct_current 60.6e-9
 set direct_headroom 0.030
 set follower_current 4.895e-6
@@ -48,16 +49,16 @@ proc main {argv} {
     }
     dict with m1 {}
 
-    puts "M1: L $length um, W $width um, VDS $vds V"
+    puts "M1: $segments x $length um, W $width um, VDS $vds V"
     puts "output stage: L $stage_length um, gm/ID $stage_gmid, [expr {$stage_current * 1e6}] uA"
     puts ""
 
-    set leakage [lut::at_vgs $table(fast_hot,$nmos) $length $vds 0]
+    set leakage [lut::at_vgs $table(fast_hot,$nmos) $length $vds 0 $segments]
     puts [format "leakage floor, fast_hot, VGS 0: ID %.4g nA" [expr {[dict get $leakage ID/W] * $width * 1e9}]]
     puts ""
 
     # Direct drive
-    set gate [lut::at_jd $table(fast_hot,$nmos) $length $vds [expr {$direct_current / $width}]]
+    set gate [lut::at_jd $table(fast_hot,$nmos) $length $vds [expr {$direct_current / $width}] $segments]
     set sink [lut::at_gmid $table(fast_hot,$nmos) $stage_length $stage_vds $stage_gmid]
     set floor [expr {2 * [dict get $sink Vdsat]}]
     set margin [expr {[dict get $gate VGS] - $floor - $direct_headroom}]
@@ -70,7 +71,7 @@ proc main {argv} {
     puts ""
 
     # Source follower
-    set gate [lut::at_jd $table(slow_cold,$nmos) $length $vds [expr {$follower_current / $width}]]
+    set gate [lut::at_jd $table(slow_cold,$nmos) $length $vds [expr {$follower_current / $width}] $segments]
     set follower [lut::at_gmid $table(slow_cold,$nmos) $stage_length $follower_vds $stage_gmid]
     set source [lut::at_gmid $table(slow_cold,$pmos) $stage_length $stage_vds $stage_gmid]
     set top [expr {[dict get $gate VGS] + [dict get $follower VGS]}]
