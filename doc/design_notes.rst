@@ -11,12 +11,11 @@ Gate drive for M1
 The plan had A1 drive M1's gate directly or through an nMOS source
 follower, chosen by two lookup-table checks (``make size``, which runs
 ``sizing/drive_check.tcl`` on the tables of ``make lut``). With M1 as
-first built (W = 36 um, L = 26 um) the checks gave the table below. With
-M1 at its present 48 um they give 50.6 nA of leakage, a gate of 6.7 mV,
-direct drive failing by 296 mV and the follower passing by 135 mV, so the
-decision stands. These figures looked M1 up as one 26 um device. Looked up
-as its stack of three 8.66 um segments, M1 leaks 35.1 nA at VGS = 0 and
-fast_hot, direct drive fails by 282 mV and the follower passes by 110 mV.
+first built (W = 36 um, looked up as one 26 um device) the checks gave
+the table below. With M1 as it is now (W = 48 um, looked up as its stack of
+three 8.66 um segments) M1 leaks 35.1 nA at VGS = 0 and fast_hot, direct
+drive fails by 282 mV and the follower passes by 110 mV, so the decision
+stands.
 
 ========================================  ==========  ===============
 Check                                     Figure      Result
