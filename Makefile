@@ -6,7 +6,7 @@ endif
 export PDK := ihp-sg13g2
 CONFIG := signoff/nantrode.toml
 
-.PHONY: all transfer test lut size layout rules pictures signoff bench crossings saturation clean
+.PHONY: all transfer test lut size layout rules pictures signoff bench crossings saturation transimpedance sizing_table clean
 
 # main job: the transfer curve at typical
 all: transfer
@@ -33,9 +33,16 @@ crossings: layout
 saturation: layout
 	tclsh records/saturation.tcl
 
+transimpedance: layout
+	tclsh records/transimpedance.tcl
+
+sizing_table: lut
+	tclsh records/sizing_table.tcl
+
 include sizing/sizing.mk
 include layout/layout.mk
 include layout/rules.mk
+include model/model.mk
 
 clean:
 	rm -rf build
