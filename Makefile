@@ -6,7 +6,7 @@ endif
 export PDK := ihp-sg13g2
 CONFIG := signoff/nantrode.toml
 
-.PHONY: all transfer test lut size layout rules pictures signoff bench crossings saturation transimpedance sizing_table clean
+.PHONY: all transfer test lut size layout rules pictures signoff bench clean
 
 # main job: the transfer curve at typical
 all: transfer
@@ -26,23 +26,11 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
-# records outside CI, committed with the command that made them
-crossings: layout
-	tclsh records/crossings.tcl
-
-saturation: layout
-	tclsh records/saturation.tcl
-
-transimpedance: layout
-	tclsh records/transimpedance.tcl
-
-sizing_table: lut
-	tclsh records/sizing_table.tcl
-
 include sizing/sizing.mk
 include layout/layout.mk
 include layout/rules.mk
 include model/model.mk
+include records/records.mk
 
 clean:
 	rm -rf build

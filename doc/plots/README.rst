@@ -1,0 +1,29 @@
+Datasheet plots
+===============
+
+Each PNG is made by ``make plots``, which runs the plot decks in records
+through ``signoff sim records/records.toml BENCH --corner CORNER`` and then
+gnuplot on plots.gp. Every plot names its run and its corners in its title.
+sense_mirror and tia_amp are extracted, control_amp and bias are schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plot
+     - Contents
+     - Bench and corners
+   * - transfer.png
+     - out against sensor current, and its deviation from the best-fit line
+     - plot_transfer, typical
+   * - copy_error.png
+     - copy error over the range
+     - plot_transfer, typical, slow_cold and fast_hot
+   * - a1_loop.png
+     - A1 loop gain and phase at the six Rct values of the A1 loop bench
+     - plot_a1, typical
+   * - a2_loop.png
+     - A2 loop gain and phase at 60.6 nA and 4.895 uA, double injection
+     - plot_a2, typical
+   * - noise.png
+     - input-referred current noise density at 4.895 uA
+     - plot_noise, typical, slow_cold and fast_hot
