@@ -240,13 +240,13 @@ longer top mirror cost A2 about 14 deg of margin at fast_hot, which a
 3.5 pF Miller capacitor (from 2.5 pF) won back. Quiescent power went from
 10.04 to 10.2 uW (power bench, typical).
 
-============================  ======================  ======================
-Row (schematic)               Before                  After
-============================  ======================  ======================
-Noise, nA rms (typ/slow/fast) 0.447 / 0.409 / 0.542   0.247 / 0.237 / 0.283
-A2 margin, deg                69.6 / 74.5 / 63.5      64.4 / 69.4 / 58.5
-A1 margin, deg                74.2 / 73.3 / 75.4      67.1 / 65.9 / 69.0
-============================  ======================  ======================
+===============================  ======================  ======================
+Row (schematic)                  Before                  After
+===============================  ======================  ======================
+Noise, nA rms (typ/slow/fast)    0.447 / 0.409 / 0.542   0.247 / 0.237 / 0.283
+A2 margin, deg                   69.6 / 74.5 / 63.5      64.4 / 69.4 / 58.5
+A1 margin, deg                   74.2 / 73.3 / 75.4      67.1 / 65.9 / 69.0
+===============================  ======================  ======================
 
 The figures after are from the noise, a2_loop and a1_loop benches with the
 long devices already stacked (next section) but before the mirror and vcas

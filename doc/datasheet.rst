@@ -1,0 +1,214 @@
+Nantrode datasheet
+==================
+
+Nantrode is a current-mirror potentiostat for a three-electrode glucose
+sensor, built on IHP SG13G2 from sg13_lv devices, rppd and rhigh resistors
+and MIM capacitors. It holds the working electrode 0.6 V above the
+reference electrode and turns the sensor current, from 60.6 nA to
+4.895 uA, into a voltage at a nominal 100 kOhm, so that
+``out = 0.3 V + 100 kOhm x I``. It runs from 1.08 to 1.32 V and from 0 to
+70 C. There is no trim and no logic, so every error below is untrimmed.
+
+The control amplifier A1 servoes the reference electrode to 0.4 V by setting
+the current that the counter electrode sinks through M1. A cascode mirror
+copies that current into M2, and the transimpedance amplifier A2 holds the
+copy's drain at 0.3 V and returns the copy through its rhigh feedback
+resistor Rf. A1 drives M1's gate in current mode, through a pMOS
+transconductor into a diode-connected 1:8 replica of M1, because the kit's
+long nMOS needs a gate near 0 V at 60.6 nA at the fast, hot corner. The
+cascode gate vcas comes from a replica branch (a 1:8 replica of the cascode
+over a triode replica of M1), so that M1's drain follows the stack's
+saturation voltage over the range.
+
+Block diagram
+-------------
+
+::
+
+   we (bench 1.0 V, 100 Ohm) ==[ Rct || Cdl ]== re --1k--[ 20k || 10n ]-- ce
+                                                |                          |
+               setpoint 0.4 V ---(-)            |                         MC1
+                          re ----(+) A1 -- drive -> xpd --> gate --+------M1
+                                   control_amp    xmd (1:8) -------+       |
+                                                                  M2      vss
+                                                                   |
+                                                 sense_mirror     MC2 -- sum
+              vref_tia 0.3 V --(+) A2 --+-- out                            |
+                             sum (-)    +--[ Rf 100k rhigh || Cf 1p ]------+
+     ibias 250 nA --> bias: plain mirrors to A1 and A2, vm replica,
+                      vcas branch (xm3 1:8 sense, xmc5 cascode replica, xm4 triode replica)
+
+Ports
+-----
+
+========  =========  ====================================================
+Port      Direction  Function
+========  =========  ====================================================
+vdd       supply     1.08 to 1.32 V
+vss       supply     ground
+re        input      reference electrode, sensed by A1's input pair
+ce        output     counter electrode, sunk by the mirror
+setpoint  input      0.4 V, the reference electrode's target
+vref_tia  input      0.3 V, A2's reference and the copy's drain voltage
+ibias     input      250 nA into the pin
+out       output     0.3 V + 100 kOhm x sensor current, drives 2 pF
+========  =========  ====================================================
+
+The working electrode is held by the system at 1.0 V through 100 Ohm,
+outside the IP.
+
+Operating conditions
+--------------------
+
+=====================  =====================================================
+Condition              Range
+=====================  =====================================================
+Supply                 1.08 to 1.32 V
+Temperature            0 to 70 C
+Sensor current         60.6 nA to 4.895 uA
+Cell                   Rct 9.9 MOhm to 122.6 kOhm with 10 nF, counter branch
+                       1 kOhm and 20 kOhm with 10 nF
+References             0.4 V and 0.3 V through 1 kOhm
+Bias                   250 nA into ibias, 100 MOhm source resistance
+Load on out            2 pF
+=====================  =====================================================
+
+The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C,
+wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives).
+
+Results
+-------
+
+The table below holds the worst figure of every row of the specification
+and of our own configuration at each corner, from ``signoff run
+signoff/nantrode.toml``. Every bench simulates ``sense_mirror`` and
+``tia_amp`` as their extracted layouts (capacitance only) and ``control_amp``
+and ``bias`` as schematics, with estimated wire loads between the blocks.
+signoff labels such mixed runs "schematic" in its own tables. The mismatch
+rows are 30 fixed seeds at typical, each printed as mean less and mean
+plus 3 sigma, of which the table gives the one nearer its limit. The
+model_agreement row compares the real-number model with the transistors.
+A row that the specification states at one corner only reads "not stated"
+at the others.
+
+.. include:: ../records/results.rst
+
+Every binding row is met at every corner. The mismatch rows read
+-1.10 to +1.40 % (copy at 60.6 nA), -0.51 to +0.60 % (copy at 4.895 uA),
++1.6 to +4.4 mV (potential at 60.6 nA) and -5.0 to -1.9 mV (potential at
+4.895 uA). The stretch rows are met too: copy error 0.21 % at worst
+(60.6 nA, fast_hot) and noise 0.28 nA rms at worst (fast_hot).
+
+Our own row ``compliance_saturation`` is missed: with ce forced to 0.25 V
+at 4.895 uA and slow_cold the copy moves by 0.060 % against the 0.04 % that
+a saturated stack allows, because MC1 is 33 mV short of saturation there.
+Analysis and three recorded attempts show it out of reach (design notes,
+section "Cascodes out of saturation at full scale", and
+``records/compliance/``). The locked compliance row itself, the copy error
+at that point, reads 0.060 % against 2 %.
+
+The model bench took these parameters at typical from its own block runs
+(the mirror alone, A2 alone, A1 with the mirror as its sink): copy gain
+0.99997, copy offset -0.37 nA, transimpedance 99.975 kOhm, A2 offset
+0.138 mV, potential offset 1.95 mV with a slope of -1.32 kOhm, and the stated input noise of 0.2465 nA rms from the noise
+bench. Over the 15 points of the transfer bench the model matches the
+transistors to 0.019 % of full scale. The model's dense linearity and its
+noise record are in ``records/model_linearity.rst`` and
+``records/model_noise.rst`` (``make model_records``).
+
+Transimpedance over process and temperature
+-------------------------------------------
+
+The transimpedance is Rf, an rhigh resistor, so it follows the rhigh
+sheet resistance (1360, 1020 and 1700 Ohm/sq at typical, bcs and wcs) and
+its temperature coefficient of about -2300 ppm/K. Untrimmed, it spans 68
+to 133 kOhm across the corners. The process spread alone moves it from 75
+to 125 kOhm at 27 C, and temperature alone from 106 kOhm at 0 C to
+90 kOhm at 70 C with typical passives. The specification holds the
+transimpedance to 97 to 103 kOhm at typical only. A system that needs an
+absolute current must calibrate the gain.
+
+.. include:: ../records/transimpedance.rst
+
+Node voltages and output headroom
+---------------------------------
+
+The output peaks at full scale, where it is highest at slow_cold because Rf
+is largest there (133 kOhm, 0.947 V out). That leaves 133 mV to the
+1.08 V supply, which A2's pMOS output stage needs to stay saturated with
+5.4 uA. M1's drain follows the stack's saturation voltage from 0.13 V at
+60.6 nA to 0.19 V at 4.895 uA, and the gate sits as low as 16 mV at
+60.6 nA and fast_hot.
+
+.. include:: ../records/nodes.rst
+   :start-line: 5
+
+Sizing
+------
+
+Every device is sized by gm/ID from ngspice lookup tables of the kit's
+devices (``make lut``), single devices up to 10 um long and each stack shape
+that the netlists use as a measured stack. The table below comes from
+``make size`` and gives for each device the figure it was sized for and
+why. Each figure reproduces the width written in the netlist within the
+kit's 0.005 um grid, which ``make size`` and the own tests check.
+
+.. include:: ../records/sizing.rst
+
+Layout
+------
+
+``sense_mirror`` and ``tia_amp`` are drawn by one KLayout Python script each
+(``layout/``) from the kit's PCells, and pass the kit's DRC and LVS in their
+own analog configurations. Every bench of the potentiostat simulates their
+extracted netlists (capacitance only). control_amp and bias stay schematic,
+with estimated wire loads between the blocks.
+
+.. image:: sense_mirror.png
+   :width: 45%
+
+.. image:: tia_amp.png
+   :width: 45%
+
+Curves
+------
+
+Each plot is made by ``make plots`` (gnuplot on data that decks in
+``records/`` write through ``signoff sim records/records.toml``), with
+``sense_mirror`` and ``tia_amp`` extracted, and names its run in its title.
+
+.. image:: plots/transfer.png
+
+.. image:: plots/copy_error.png
+
+.. image:: plots/a1_loop.png
+
+.. image:: plots/a2_loop.png
+
+.. image:: plots/noise.png
+
+Crossings and mismatch
+----------------------
+
+Each block's shortest bench (transfer for the mirror and bias, a1_loop for
+A1, a2_loop for A2, startup, and compliance) ran once at 13 crossings of
+the specification's ranges: slow and cold with both supplies and both
+passive corners, fast and hot at 1.08 V with both passive corners, fast and
+cold, slow and hot at 1.2 and 1.08 V, and sf and fs at both temperature
+ends (``make crossings``, drawn blocks extracted). Every binding row held
+in all 65 runs. The lowest margins were 54.1 deg for A2 and 61.5 deg for
+A1, and the largest potential error 4.9 mV. With ce forced to 0.25 V the
+copy error reaches 0.27 % at ss, 70 C, 1.08 V, where the stack needs
+0.34 V, against 0.060 % at slow_cold. That is far inside the 2 % of the
+compliance row, which the specification states at slow_cold.
+
+.. include:: ../records/crossings.rst
+   :start-line: 5
+
+Pending
+-------
+
+``signoff/pending`` lists what is not met or not built. Today it holds
+the ``compliance_saturation`` row of our own configuration, out of reach
+as stated above, with its best figure. Every row of the specification is
+met, and every part of it is built.

@@ -2,46 +2,50 @@
 
 Nantrode is a current-mirror potentiostat IP for an implantable glucose sensor on IHP SG13G2, built from sg13_lv devices for 1.08 to 1.32 V and 0 to 70 C. The control amplifier A1 holds the working electrode 0.6 V above the reference electrode by setting the current that the counter electrode sinks. A cascode mirror copies that current, from 60.6 nA to 4.895 uA, and the transimpedance amplifier A2 turns the copy into a voltage through a 100 kOhm rhigh resistor, so `out` = 0.3 V + 100 kOhm x I.
 
-A1 drives the sink's gate in current mode: its output sets the current of a pMOS transconductor, which flows into a diode-connected 1:8 replica of the sink. The gate then sits wherever the sink needs it, down to 0 V at the fast, hot corner where the kit's long nMOS leaks tens of nA at VGS = 0. The cascode gate of the mirror follows the sense current through a second 1:8 replica, so the copy cascode stays saturated at 60.6 nA and the stack still holds 0.25 V at 4.895 uA.
+A1 drives the sink's gate in current mode: its output sets the current of a pMOS transconductor, which flows into a diode-connected 1:8 replica of the sink. The gate then sits wherever the sink needs it, down to 16 mV at the fast, hot corner, where the kit's long nMOS leaks tens of nA at VGS = 0. The cascode gate vcas comes from a replica branch: a 1:8 replica of M1 senses the current, and its copy flows through a replica of the cascode at 22 times its current density over a replica of M1 that runs in triode. M1's drain then follows the stack's saturation voltage, from 0.13 V at 60.6 nA to 0.19 V at 4.895 uA. At full scale all four devices of the stack are saturated at typical and slow_cold. At fast_hot, and with 0.25 V across the stack at slow_cold, they cannot all be, because the stack needs about 0.27 to 0.34 V. The copy still holds: its error with 0.25 V across the stack is 0.06 % at slow_cold (see `doc/design_notes.rst`).
 
 ```
  we (bench 1.0 V, 100 Ohm) ==[ Rct || Cdl ]== re --1k--[ 20k || 10n ]-- ce
                                               |                          |
              setpoint 0.4 V ---(-)            |                         MC1
-                        re ----(+) A1 -- drive -> PD --> gate --+--------M1
-                                 control_amp       MD (1:8) ----+        |
+                        re ----(+) A1 -- drive -> xpd -> gate --+--------M1
+                                 control_amp     xmd (1:8) -----+        |
                                                                 M2      vss
                                                                  |
                                                sense_mirror     MC2 -- sum
             vref_tia 0.3 V --(+) A2 --+-- out                            |
                            sum (-)    +--[ Rf 100k rhigh || Cf 1p ]------+
-   ibias 250 nA --> bias: plain mirrors to A1 and A2, vm replica, vcas tracking replica M3
+   ibias 250 nA --> bias: plain mirrors to A1 and A2, vm replica,
+                    vcas branch (xm3 1:8 sense, xmc5 cascode replica, xm4 triode replica)
 ```
 
 ## Results
 
-Figures from `signoff run signoff/nantrode.toml` (mismatch rows: 30 fixed seeds at typical), all on the schematic with the kit's `cparasitic` as wire loads between blocks. No block is drawn yet, so none is extracted.
+Figures from `signoff run signoff/nantrode.toml` (mismatch rows: 30 fixed seeds at typical). Every bench simulates `sense_mirror` and `tia_amp` as their extracted layouts (capacitance only) and `control_amp` and `bias` as schematics, with the kit's `cparasitic` as wire loads between the blocks. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Transimpedance, best-fit slope | 97 to 103 kOhm | 99.95 kOhm | typical | schematic, transfer |
-| Nonlinearity | 0.5 % FS | 0.039 % FS | fast_hot | schematic, transfer |
-| Copy error at 60.6 nA | 2 % (0.5 % stretch) | 0.13 % | fast_hot | schematic, transfer |
-| Copy error at 4.895 uA | 2 % (0.5 % stretch) | 0.009 % | fast_hot | schematic, transfer |
-| Copy error under mismatch, 60.6 nA | 3 % | -2.04 % | typical | schematic, mismatch |
-| Copy error under mismatch, 4.895 uA | 3 % | 0.93 % | typical | schematic, mismatch |
-| Potential error, every point of the sweep | 15 mV | -4.5 mV | fast_hot | schematic, transfer |
-| Potential error under mismatch, 60.6 nA | 15 mV | 6.3 mV | typical | schematic, mismatch |
-| Potential error under mismatch, 4.895 uA | 15 mV | -7.7 mV | typical | schematic, mismatch |
-| Input-referred noise, 0.1 Hz to 1 kHz | 1 nA rms (0.3 stretch) | 0.54 nA rms | fast_hot | schematic, noise |
-| A1 phase margin, six Rct values | 45 deg | 74.4 deg | slow_cold | schematic, a1_loop |
-| A2 phase margin, 60.6 nA and 4.895 uA | 45 deg | 63.5 deg | fast_hot | schematic, a2_loop |
-| Quiescent power at 60.6 nA | 18 uW | 10.0 uW | typical | schematic, power |
-| Copy error, 0.25 V across the sink stack | 2 % | 0.37 % | slow_cold | schematic, compliance |
-| Start-up to regulation | 10 ms | 0.55 ms | slow_cold | schematic, startup |
-| Model against transistors | 0.5 % FS | not built | typical | none yet |
+| Transimpedance, best-fit slope | 97 to 103 kOhm | 99.97 kOhm | typical | extracted mirror and A2, transfer |
+| Nonlinearity | 0.5 % FS | 0.032 % FS | fast_hot | extracted mirror and A2, transfer |
+| Copy error at 60.6 nA | 2 % (0.5 % stretch) | 0.21 % | fast_hot | extracted mirror and A2, transfer |
+| Copy error at 4.895 uA | 2 % (0.5 % stretch) | 0.0008 % | typical | extracted mirror and A2, transfer |
+| Copy error under mismatch, 60.6 nA | 3 % | +1.40 % | typical | extracted mirror and A2, mismatch |
+| Copy error under mismatch, 4.895 uA | 3 % | +0.60 % | typical | extracted mirror and A2, mismatch |
+| Potential error, every point of the sweep | 15 mV | +4.8 mV | fast_hot | extracted mirror and A2, transfer |
+| Potential error under mismatch, 60.6 nA | 15 mV | +4.4 mV | typical | extracted mirror and A2, mismatch |
+| Potential error under mismatch, 4.895 uA | 15 mV | -5.0 mV | typical | extracted mirror and A2, mismatch |
+| Input-referred noise, 0.1 Hz to 1 kHz | 1 nA rms (0.3 stretch) | 0.28 nA rms | fast_hot | extracted mirror and A2, noise |
+| A1 phase margin, six Rct values | 45 deg | 63.0 deg | slow_cold | extracted mirror and A2, a1_loop |
+| A2 phase margin, 60.6 nA and 4.895 uA | 45 deg | 55.1 deg | fast_hot | extracted mirror and A2, a2_loop |
+| Quiescent power at 60.6 nA | 18 uW | 10.2 uW | typical | extracted mirror and A2, power |
+| Copy error, 0.25 V across the sink stack | 2 % | 0.060 % | slow_cold | extracted mirror and A2, compliance |
+| Start-up to regulation | 10 ms | 0.44 ms | fast_hot | extracted mirror and A2, startup |
+| Model against transistors | 0.5 % FS | 0.019 % FS | typical | model against extracted mirror and A2, model |
+| Copy shift, ce from 0.30 to 0.25 V (own row) | 0.04 % | 0.060 %, missed | slow_cold | extracted mirror and A2, compliance |
 
-The quiescent power counts the 250 nA of ibias as supply current. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). Rows not yet met and parts not yet built are listed in `signoff/pending`. The noise stretch row is missed at every corner.
+The quiescent power counts the 250 nA of ibias as supply current. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). Every row of the specification is met, and the stretch rows too. The last row is our own: it asks that the stack stay saturated with 0.25 V across it, which analysis and three recorded attempts show out of reach, so it stays in `signoff/pending` with its best figure. `make crossings` ran the blocks' shortest benches at 13 crossings of the ranges, and every binding row held (`records/crossings.rst`).
+
+The transimpedance is untrimmed. It follows rhigh's spread and temperature coefficient from 68 kOhm at fast_hot to 133 kOhm at slow_cold, where `out` peaks at 0.947 V, 133 mV below the 1.08 V supply.
 
 ## Ports
 
@@ -49,7 +53,7 @@ The quiescent power counts the 250 nA of ibias as supply current. The corners ar
 |---|---|---|
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground |
-| re | input | reference electrode, sensed by A1's gate |
+| re | input | reference electrode, sensed by A1's input pair |
 | ce | output | counter electrode, sunk by the mirror |
 | setpoint | input | 0.4 V, the reference electrode's target |
 | vref_tia | input | 0.3 V, A2's reference and the copy's drain voltage |
@@ -58,26 +62,40 @@ The quiescent power counts the 250 nA of ibias as supply current. The corners ar
 
 The working electrode is held by the system at 1.0 V, outside the IP.
 
+## Layout
+
+`sense_mirror` and `tia_amp` are drawn by one KLayout script each (`layout/sense_mirror.py`, `layout/tia_amp.py`) from the kit's SG13_dev PCells, with their straps, vias, ties and guard rings placed by coordinates. KLayout runs no Tcl, so the layout scripts are Python with the klayout module, while every other script is Tcl. `make layout` writes the GDS to `build/gds`, and the GDS is never committed.
+
+| Block | Size | Checks |
+|---|---|---|
+| sense_mirror | 85.0 x 81.0 um | DRC and LVS clean, M1 and M2 on one centroid in x and y with every segment, worst N+ to tie 12.7 um |
+| tia_amp | 165.6 x 120.5 um | DRC and LVS clean, worst N+ to tie 14.8 um |
+
+Each drawn block has its own configuration of kind analog (`signoff/sense_mirror.toml`, `signoff/tia_amp.toml`) with one row on the block alone. `make rules` runs our own measurement of LU.b and the wide-line spacing rules on both blocks, and `make pictures` draws `doc/sense_mirror.png` and `doc/tia_amp.png`.
+
 ## Running
 
 ```
 make            # transfer bench at typical, prints the curve's figures
-make test       # own tests of the sizing and measurement scripts
+make test       # own tests of the sizing, measurement, model and rule-check scripts
 ```
 
-`make lut size` builds the gm/ID lookup tables in `build/lut` and prints each device's width, threshold, saturation voltage and gate capacitance from the choices in `sizing/choices.tcl`, with the gate-drive checks. `make bench BENCH=a1_loop CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `.ci/run` does all of it from a clean clone.
+`make lut size` builds the gm/ID lookup tables in `build/lut` and prints each device's width, gm/ID, threshold, saturation voltage and gate capacitance from the figures in `sizing/choices.tcl`, checks every width against the netlists, and runs the gate-drive checks. `make bench BENCH=a1_loop CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off of the potentiostat. `make model` runs the real-number model's bench. Records too long for CI are make targets whose results are committed under `records/` with the command that made them: `crossings`, `saturation`, `transimpedance`, `nodes`, `plots`, `sizing_table`, `results` and `model_records`. `.ci/run` builds the tables and layouts from a clean clone, runs our rule check and tests, and runs `signoff run` on every configuration in `signoff/`.
 
 ## Tools
 
-The project needs the `signoff` command, which is this project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It also needs ngspice, tclsh with tcllib, GNU make, patch and the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`). `.ci/run` installs the Debian packages tcl, tcllib, make and patch where they are missing.
+The project needs the `signoff` command, which is this project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It also needs ngspice, KLayout's Python module (klayout, with klayout.lay for the pictures), Verilator and g++ for the model, tclsh with tcllib, GNU make, patch, and the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`). signoff runs Magic and netgen itself for extraction and LVS. `.ci/run` installs the Debian packages tcl, tcllib, make, patch, verilator and g++ where they are missing, and the klayout package from PyPI where no Python has the module. The plots need gnuplot from Debian's gnuplot-nox, which `make plots` uses outside CI.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| netlist | the four blocks and the wiring-only top, hand-written SPICE |
-| benches | testbench decks, the Randles cell and the shared harness |
+| netlist | the four blocks, the wiring core and the top, hand-written SPICE |
+| benches | testbench decks, the Randles cell, the shared harness, the copy probe, shared measures and the model's command bench |
+| layout | the KLayout scripts of the drawn blocks, our rule check and the picture script |
+| model | the real-number SystemVerilog model, its Verilator harness, fit library and records |
 | sizing | lookup-table generator, sizing script, device choices, gate-drive checks |
-| signoff | sign-off configuration, locked limits, pending list |
+| signoff | sign-off configurations, locked limits, pending list |
+| records | generated design records and their generators, run outside CI |
 | tests | own tests, their cases, planted faults |
-| doc | design review, design notes |
+| doc | datasheet, design review, design notes, pictures and plots |
