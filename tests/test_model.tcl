@@ -12,7 +12,7 @@ source tests/common.tcl
 source model/fit.tcl
 source model/verilate.tcl
 source model/spectrum.tcl
-source model/record_lib.tcl
+source records/records_lib.tcl
 set pi [expr {acos(-1)}]
 
 proc read_text {path} {
@@ -234,14 +234,14 @@ test parameters-twice {a parameter printed twice fails} -body {
 
 test record-figure {one value under a name, or an error} -body {
     set text "current_na_rms = 0.5123\noutput_uv_rms = 51\nfull_scale_v = 0.48\nfull_scale_v = 0.49\n"
-    list [record::figure $text current_na_rms] [failure {record::figure $text full_scale_v}] \
-        [failure {record::figure $text missing_v}]
+    list [records::figure $text current_na_rms] [failure {records::figure $text full_scale_v}] \
+        [failure {records::figure $text missing_v}]
 } -result {0.5123 {full_scale_v printed 2 times} {missing_v printed 0 times}}
 
 test record-netlists {extracted and schematic blocks from signoff's note} -body {
-    list [record::netlists "Not a sign-off. Schematic of control_amp, bias; runs in build/signoff/x"] \
-        [record::netlists "Not a sign-off. Schematic of sense_mirror, control_amp, tia_amp, bias; runs in x"] \
-        [record::netlists "garbled"]
+    list [records::netlists "Not a sign-off. Schematic of control_amp, bias; runs in build/signoff/x"] \
+        [records::netlists "Not a sign-off. Schematic of sense_mirror, control_amp, tia_amp, bias; runs in x"] \
+        [records::netlists "garbled"]
 } -result {{sense_mirror and tia_amp from their extracted layouts, control_amp and bias from their schematics} {every block from its schematic} {the netlists that the configuration names, which signoff did not list}}
 
 # Simulation output
