@@ -38,9 +38,11 @@ xpl2 drive x1 vdd vdd sg13_lv_pmos w=16u l=8u ng=4 $ Vdsat 0.12 V, output far ab
 xrl drive vm vss rppd w=0.5u l=190u b=15
 
 * gate drive
-* the diode is a 1:8 replica of M1, so the gate sits wherever M1 needs it,
-* down to 0 V at fast_hot, which no amplifier output could reach
-xpd gate drive vdd vdd sg13_lv_pmos w=1u l=4u $ up to 612 nA, VSG 0.19 to 0.64 V over corners
+* the diode is a replica of M1, so the gate sits wherever M1 needs it, down
+* to 0 V at fast_hot, which no amplifier output could reach. Its 6 um finger
+* carries about a tenth of M1's current rather than an eighth, which sets
+* only the loop gain.
+xpd gate drive vdd vdd sg13_lv_pmos w=1u l=4u $ up to 0.6 uA, VSG 0.19 to 0.64 V over corners
 xmda gate gate mdb vss sg13_lv_nmos w=6u l=8.66u $ M1 segment at 1:8
 xmdb mdb gate mdc vss sg13_lv_nmos w=6u l=8.66u $ M1 segment at 1:8
 xmdc mdc gate vss vss sg13_lv_nmos w=6u l=8.66u $ M1 segment at 1:8
