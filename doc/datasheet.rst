@@ -210,5 +210,8 @@ Pending
 
 ``signoff/pending`` lists what is not met or not built. Today it holds
 the ``compliance_saturation`` row of our own configuration, out of reach
-as stated above, with its best figure. Every row of the specification is
-met, and every part of it is built.
+as stated above, with its best figure, and one row on the sign-off's DRC:
+the kit's deck does not measure the space between two wide lines, so our
+own rule check stands in for that rule (design notes, section "Own rule
+check and the kit's deck"). Every row of the specification is met, and
+every part of it is built.

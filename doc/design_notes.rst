@@ -251,6 +251,9 @@ A1 margin, deg                   74.2 / 73.3 / 75.4      67.1 / 65.9 / 69.0
 The figures after are from the noise, a2_loop and a1_loop benches with the
 long devices already stacked (next section) but before the mirror and vcas
 changes of the section above. The stretch row now holds at every corner.
+A1's gain K from re to its drive node is now 27 to 39 at fast_hot (lowest
+at 60.6 nA), 43 at typical and 46 at slow_cold (AC gain at 100 Hz, trial
+deck, extracted mirror and A2).
 
 Long devices of A1 and A2
 -------------------------
@@ -301,6 +304,22 @@ BABA). Three substrate-tie rows run through the array, and a tie ring
 surrounds it, which keeps every N+ area within 12.7 um of a tie (script's
 own figure). The extracted wiring is symmetric to 0.02 fF on d1 and d2 and
 exactly on ce and sum.
+
+Own rule check and the kit's deck
+---------------------------------
+
+Our own check measures LU.b and the wide-line spacing rules as the
+specification states them (``make rules``). On the drawn blocks the worst
+N+ lies 12.7 um (sense_mirror) and 14.8 um (tia_amp) from a substrate tie,
+and no space beside a wide line is under its limit. While planting a
+layout fault we found that the kit's KLayout deck, which signoff's drc
+runs, does not measure the space between two lines that are both wide: its
+own edge shields each wide line from the measurement. The mirror with its
+Metal2 tracks 0.22 um apart passes signoff's drc, although the tracks are
+wider than 0.39 um and need 0.24 um, and our check fails it on M2.e
+(signoff run with --only drc and rule_check.py on a patched copy). That
+case is the planted fault ``mirror_track_space``, and our check runs in CI
+in front of the sign-off.
 
 Bench measures
 --------------

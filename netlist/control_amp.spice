@@ -33,7 +33,7 @@ xpl1 x1 x1 vdd vdd sg13_lv_pmos w=16u l=8u ng=4 $ 0.5 uA, gm/ID 18, 128 um2 for 
 xpl2 drive x1 vdd vdd sg13_lv_pmos w=16u l=8u ng=4 $ Vdsat 0.12 V, output far above Rl
 
 * load resistor to vm
-* Rl in rppd sets K = gm Rl, 31 at its fast_hot minimum and 44 at
+* Rl in rppd sets K = gm Rl, 27 at its fast_hot minimum (60.6 nA) and 46 at
 * slow_cold, rppd because its spread and temperature drift are small
 xrl drive vm vss rppd w=0.5u l=190u b=15
 
