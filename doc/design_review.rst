@@ -45,9 +45,10 @@ more.
        60.6 nA, where gm/ID is 28 to 30, so 30 seeds pass or fail by the
        draw.
      - blocks
-     - M1 and M2 at 936 um2 each, in four equal fingers for a common
-       centroid. The copy error at 60.6 nA is -2.04 % at mean plus 3 sigma
-       (mismatch bench, typical).
+     - M1 and M2 at 936 um2 each in the first cut, 1247 um2 now, in four
+       equal fingers of three segments for a common centroid. The copy
+       error at 60.6 nA is -1.10 to +1.40 % at mean less and plus 3 sigma
+       (mismatch bench, typical, extracted mirror).
      - mismatch bench, copy_mismatch_low and copy_mismatch_high
    * - 3
      - With Rl in rhigh, K and Rl both rise at slow_cold, so A1's output
@@ -93,8 +94,9 @@ more.
      - With 20 um2 input devices A1's noise through the 16 kOhm cell at
        1 kHz is 0.35 nA, and the mirror adds 0.34 nA.
      - minor
-     - Large input devices and the 936 um2 mirror. The 0.3 nA stretch row is
-       not expected to hold, and it reads 0.41 to 0.54 nA.
+     - Large input devices and a mirror of 936 um2, now 1247 um2. The
+       first cut read 0.41 to 0.54 nA. After the resize of row 19 the
+       0.3 nA stretch row holds at 0.25 to 0.28 nA.
      - noise at every corner
    * - 9
      - With a fixed vcas the copy cascode MC2 nearly leaves saturation at
