@@ -177,7 +177,8 @@ carries the three attempts as out of reach.
 
 The table below is the saturation margin of each device as built, from
 ``make saturation`` on the schematic. At full scale every device is
-saturated at typical and slow_cold. At fast_hot the stack needs about
+saturated at slow_cold, and at typical all four sit within 2 mV of their
+knee (MC2 is 0.5 mV short). At fast_hot the stack needs about
 0.34 V against the 0.30 V that ce has at full scale, so M1 and MC1 are 9 and
 27 mV short. At 60.6 nA M1's top segment is up to 16 mV short of its
 ``vdss`` (fast_hot) while MC1 has 130 mV to spare, because the branch cannot

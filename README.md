@@ -2,7 +2,7 @@
 
 Nantrode is a current-mirror potentiostat IP for an implantable glucose sensor on IHP SG13G2, built from sg13_lv devices for 1.08 to 1.32 V and 0 to 70 C. The control amplifier A1 holds the working electrode 0.6 V above the reference electrode by setting the current that the counter electrode sinks. A cascode mirror copies that current, from 60.6 nA to 4.895 uA, and the transimpedance amplifier A2 turns the copy into a voltage through a 100 kOhm rhigh resistor, so `out` = 0.3 V + 100 kOhm x I.
 
-A1 drives the sink's gate in current mode: its output sets the current of a pMOS transconductor, which flows into a diode-connected 1:8 replica of the sink. The gate then sits wherever the sink needs it, down to 16 mV at the fast, hot corner, where the kit's long nMOS leaks tens of nA at VGS = 0. The cascode gate vcas comes from a replica branch: a 1:8 replica of M1 senses the current, and its copy flows through a replica of the cascode at 22 times its current density over a replica of M1 that runs in triode. M1's drain then follows the stack's saturation voltage, from 0.13 V at 60.6 nA to 0.19 V at 4.895 uA. At full scale all four devices of the stack are saturated at typical and slow_cold. At fast_hot, and with 0.25 V across the stack at slow_cold, they cannot all be, because the stack needs about 0.27 to 0.34 V. The copy still holds: its error with 0.25 V across the stack is 0.06 % at slow_cold (see `doc/design_notes.rst`).
+A1 drives the sink's gate in current mode: its output sets the current of a pMOS transconductor, which flows into a diode-connected 1:8 replica of the sink. The gate then sits wherever the sink needs it, down to 16 mV at the fast, hot corner, where the kit's long nMOS leaks tens of nA at VGS = 0. The cascode gate vcas comes from a replica branch: a 1:8 replica of M1 senses the current, and its copy flows through a replica of the cascode at 22 times its current density over a replica of M1 that runs in triode. M1's drain then follows the stack's saturation voltage, from 0.13 V at 60.6 nA to 0.19 V at 4.895 uA. At full scale all four devices of the mirror are saturated at slow_cold and sit within 2 mV of their knee at typical. At fast_hot, and with 0.25 V across the stack at slow_cold, they cannot all be, because the stack needs about 0.27 to 0.34 V. The copy still holds: its error with 0.25 V across the stack is 0.06 % at slow_cold (see `doc/design_notes.rst`).
 
 ```
  we (bench 1.0 V, 100 Ohm) ==[ Rct || Cdl ]== re --1k--[ 20k || 10n ]-- ce
