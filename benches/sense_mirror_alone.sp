@@ -1,23 +1,28 @@
 * sense_mirror alone: copy ratio error at both ends of the range
-.param iset=60.6n vce_dc=0.4
+.param iset=60.6n
+vdd vdd 0 {vdd}
 
-* A2 holds sum at 0.3 V. The cell puts ce 21 kOhm times the current below
-* the reference electrode's 0.4 V (0.399 V at 60.6 nA, 0.297 V at 4.895 uA).
-vce ce 0 {vce_dc}
+* ce through the cell's counter branch from the reference point, which A1
+* holds at 0.4 V, and sum held by A2 at 0.3 V
+vs s 0 0.4
+rsol s cint 1k
+rcnt cint ce 20k
 vsum sum 0 0.3
 
-* gate from a diode-connected 1:8 replica of M1
+* gate from a copy of A1's driver diode
 igate 0 gate {iset / 8}
 xrep_a gate gate rep_b 0 sg13_lv_nmos w=6u l=8.66u
 xrep_b rep_b gate rep_c 0 sg13_lv_nmos w=6u l=8.66u
 xrep_c rep_c gate 0 0 sg13_lv_nmos w=6u l=8.66u
 
-* vcas from a 1:8 replica of MC1 at 32 times its density on a triode replica of M1
-icas 0 vcas {iset / 8}
-xcas vcas vcas tri 0 sg13_lv_nmos w=0.625u l=4u
-xtri_a tri gate tri_b 0 sg13_lv_nmos w=18u l=8.66u
-xtri_b tri_b gate tri_c 0 sg13_lv_nmos w=18u l=8.66u
-xtri_c tri_c gate 0 0 sg13_lv_nmos w=18u l=8.66u
+* vcas from the bias block itself, with its bias current and the loads of
+* its two bias outputs as A1 and A2 present them
+.include netlist/bias.spice
+ibias vdd ibias 250n
+rbias vdd ibias 100meg
+xload_a1 ib_a1 ib_a1 vdd vdd sg13_lv_pmos w=2u l=4u
+xload_a2 ib_a2 ib_a2 vdd vdd sg13_lv_pmos w=1u l=4u
+xbias ibias gate vcas vm ib_a1 ib_a2 vdd 0 bias
 
 xdut ce sum gate vcas 0 sense_mirror
 
@@ -25,8 +30,9 @@ xdut ce sum gate vcas 0 sense_mirror
 .probe I(xdut:1) I(xdut:2)
 
 .control
-* The replica sets I(ce) only to within tens of percent where M1 leaks
-* (fast_hot, 60.6 nA), so iset is found by the secant method. The vectors
+* The driver copy sets I(ce) only to within tens of percent (its narrow
+* finger, and M1's leakage at fast_hot), so iset is found by the secant
+* method. The vectors
 * are made before the first op, in the const plot, so that they outlive it.
 let iset = 0
 let slope = 0
@@ -34,8 +40,6 @@ let last_iset = 0
 let last_ice = 0
 foreach target 60.6e-9 4.895e-6
   let iset = $target
-  let vce = 0.4 - 21e3 * $target
-  alterparam vce_dc = $&vce
   let pass = 0
   while pass lt 8
     alterparam iset = $&iset
