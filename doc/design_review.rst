@@ -20,7 +20,9 @@ branch keeps 0.66 V across xp4 at 4.895 uA and slow_cold, the loop still
 reaches 61 nA at fast_hot with the gate at 16 mV, start-up settles in 0.31
 to 0.53 ms at slow_cold, fast_hot and both hot low-supply crossings with no
 state of the gate high and vcas low, and the A1 margin stays at 66 deg or
-more.
+more. Rows 24 and 25 come from a review of the landed design with the mirror
+and A2 drawn, which ran the README's commands on a fresh clone and asked for
+the output's step response.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +239,26 @@ more.
      - The true 1:8 xm3 raised M1's drain at the low end by 6 to 7 mV.
        The copy error at 60.6 nA is 0.2 % at most (fast_hot).
      - transfer, copy_error_low
+   * - 24
+     - On a fresh clone, ``make`` stopped at once with "layout of
+       sense_mirror: there is no file build/gds/sense_mirror.gds" for every
+       row, because the transfer target did not build the layouts that it
+       simulates. Only ``.ci/run`` built them, by calling ``make layout``
+       first, so CI could not see the break.
+     - blocks verification
+     - Every make target that simulates names the drawn blocks' GDS as
+       prerequisites, and the GDS rule names its script. ``.ci/run`` runs
+       ``make`` on its clean clone before any other make target.
+     - ``make`` as the first step of ``.ci/run``
+   * - 25
+     - The datasheet had no step response. Switching Rct from 9.9 MOhm to
+       122.6 kOhm at slow_cold makes out overshoot by about 15 % (1.045 V
+       against 0.947 V final, 35 mV under the 1.08 V supply, with the
+       mirror and A2 drawn). out follows the sensor current, which itself
+       overshoots while A1 recharges the double layer.
+     - minor
+     - ``make step`` records peak, overshoot, settling, the worst potential
+       error and the lowest headroom both ways at three corners, and the
+       slow_cold curve is a datasheet plot. out stays under the supply at
+       every corner, so no change to the design.
+     - ``make step`` (records/step.rst)

@@ -1,15 +1,15 @@
 # Design and datasheet records outside CI, committed with the command that
 # made them, failures too
 
-.PHONY: crossings saturation transimpedance sizing_table results nodes plots
+.PHONY: crossings saturation transimpedance sizing_table results nodes plots step
 
-crossings: layout
+crossings: $(GDS)
 	tclsh records/crossings.tcl
 
-saturation: layout
+saturation: $(GDS)
 	tclsh records/saturation.tcl
 
-transimpedance: layout
+transimpedance: $(GDS)
 	tclsh records/transimpedance.tcl
 
 sizing_table: lut
@@ -19,8 +19,12 @@ sizing_table: lut
 results:
 	tclsh records/results.tcl
 
-nodes: layout
+nodes: $(GDS)
 	tclsh records/nodes.tcl
 
-plots: layout
+plots: $(GDS)
 	tclsh records/plots.tcl
+
+# step of Rct both ways at three corners, record and slow_cold plot
+step: $(GDS)
+	tclsh records/step.tcl
