@@ -2,7 +2,7 @@
 
 # KLayout runs no Tcl, so the layout scripts are Python with the klayout module.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-DRAWN := sense_mirror tia_amp
+DRAWN := sense_mirror tia_amp control_amp bias
 GDS := $(DRAWN:%=build/gds/%.gds)
 
 layout: $(GDS)

@@ -1,7 +1,7 @@
 # Own LU.b and wide-line spacing check, and pictures of the drawn blocks
 # KLAYOUT_PYTHON and the GDS rule come from layout.mk
 
-RULE_BLOCKS := sense_mirror tia_amp
+RULE_BLOCKS := $(DRAWN)
 
 .PHONY: rules pictures
 

@@ -35,6 +35,7 @@ set node_rows {}
 set headroom_rows {}
 foreach corner $corners {
     set run [records::sim $config nodes $corner]
+    set netlists [records::netlists [dict get $run output]]
     if {[dict get $run status] != 0} {
         puts stderr [dict get $run output]
         set failed 1
@@ -72,16 +73,16 @@ lappend lines "Node voltages"
 lappend lines "============="
 lappend lines ""
 lappend lines "Operating points of the nodes deck, run as"
-lappend lines "\`\`signoff sim records/records.toml nodes --corner CORNER\`\` with sense_mirror"
-lappend lines "and tia_amp extracted and control_amp and bias as schematics. The two"
-lappend lines "points are Rct = 9.9 MOhm and Rct = 122.6 kOhm. Voltages are in V to vss."
+lappend lines "\`\`signoff sim records/records.toml nodes --corner CORNER\`\`, with"
+lappend lines "$netlists. The two points are"
+lappend lines "Rct = 9.9 MOhm and Rct = 122.6 kOhm. Voltages are in V to vss."
 lappend lines ""
-lappend lines {*}[table "Node voltages (V), extracted mirror and TIA" $headings $node_rows]
+lappend lines {*}[table "Node voltages (V)" $headings $node_rows]
 lappend lines ""
 lappend lines "The output peaks at full scale. Its headroom is taken to the corner's own"
 lappend lines "supply."
 lappend lines ""
-lappend lines {*}[table "Output peak at 4.895 uA, extracted mirror and TIA" \
+lappend lines {*}[table "Output peak at 4.895 uA" \
     {Corner "vdd (V)" "out (V)" "Headroom (mV)"} $headroom_rows]
 lappend lines ""
 records::write $out [join $lines \n]

@@ -7,7 +7,7 @@ set config records/records.toml
 set work build/plots_work
 set out doc/plots
 set corners {typical slow_cold fast_hot}
-set blocks "extracted sense\\_mirror and tia\\_amp, schematic control\\_amp and bias"
+set netlists ""
 
 file mkdir $work $out
 set failed 0
@@ -15,8 +15,9 @@ set failed 0
 # Runs one bench, copies files of its run folder into the work folder
 # (pairs of the name there and the name here), and returns the run log.
 proc run_plot_deck {bench corner files} {
-    global config work failed
+    global config work failed netlists
     set run [records::sim $config $bench $corner]
+    set netlists [records::netlists [dict get $run output]]
     if {[dict get $run status] != 0 || ![regexp {runs in (\S+)} [dict get $run output] -> folder]} {
         puts stderr [dict get $run output]
         set failed 1
@@ -85,6 +86,7 @@ proc words {list} {
     return [join [lmap item $list {string cat \" $item \"}] " "]
 }
 
+set blocks [string map [list _ {\_}] $netlists]
 set settings [join [list \
     "data = '$work'" "out = '$out'" "blocks = '$blocks'" \
     "a1_values = '[words $a1_values]'" "a1_names = '[words $a1_names]'" "a1_margins = '$a1_margins'" \

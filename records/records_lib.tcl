@@ -71,6 +71,10 @@ proc records::netlists {output} {
         if {[llength $extracted] == 0} {return "every block from its schematic"}
         return "[join $extracted { and }] from their extracted layouts, [join $schematic { and }] from their schematics"
     }
+    # signoff names no schematic once every listed cell has its layout key
+    if {[regexp -line {^Not a sign-off\. Configured netlists;} $output]} {
+        return "every block from its extracted layout"
+    }
     return "the netlists that the configuration names, which signoff did not list"
 }
 

@@ -241,8 +241,9 @@ test record-figure {one value under a name, or an error} -body {
 test record-netlists {extracted and schematic blocks from signoff's note} -body {
     list [records::netlists "Not a sign-off. Schematic of control_amp, bias; runs in build/signoff/x"] \
         [records::netlists "Not a sign-off. Schematic of sense_mirror, control_amp, tia_amp, bias; runs in x"] \
+        [records::netlists "Not a sign-off. Configured netlists; runs in build/signoff/x"] \
         [records::netlists "garbled"]
-} -result {{sense_mirror and tia_amp from their extracted layouts, control_amp and bias from their schematics} {every block from its schematic} {the netlists that the configuration names, which signoff did not list}}
+} -result {{sense_mirror and tia_amp from their extracted layouts, control_amp and bias from their schematics} {every block from its schematic} {every block from its extracted layout} {the netlists that the configuration names, which signoff did not list}}
 
 # Simulation output
 
