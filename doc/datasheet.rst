@@ -81,10 +81,10 @@ Results
 
 The table below holds the worst figure of every row of the specification
 and of our own configuration at each corner, from ``signoff run
-signoff/nantrode.toml``. Every bench simulates ``sense_mirror`` and
-``tia_amp`` as their extracted layouts (capacitance only) and ``control_amp``
-and ``bias`` as schematics, with estimated wire loads between the blocks.
-signoff labels such mixed runs "schematic" in its own tables. The mismatch
+signoff/nantrode.toml``. Every bench simulates all four blocks
+(``sense_mirror``, ``control_amp``, ``tia_amp`` and ``bias``) as their
+extracted layouts (capacitance only), with estimated wire loads between the
+blocks. The mismatch
 rows are 30 fixed seeds at typical, each printed as mean less and mean
 plus 3 sigma, of which the table gives the one nearer its limit. The
 model_agreement row compares the real-number model with the transistors.
@@ -93,11 +93,12 @@ at the others.
 
 .. include:: ../records/results.rst
 
-Every binding row is met at every corner. The mismatch rows read
--1.10 to +1.40 % (copy at 60.6 nA), -0.51 to +0.60 % (copy at 4.895 uA),
-+1.6 to +4.4 mV (potential at 60.6 nA) and -5.0 to -1.9 mV (potential at
-4.895 uA). The stretch rows are met too: copy error 0.21 % at worst
-(60.6 nA, fast_hot) and noise 0.28 nA rms at worst (fast_hot).
+Every binding row is met at every corner on the extracted core. The
+mismatch rows read -1.09 to +1.38 % (copy at 60.6 nA), -0.51 to +0.61 %
+(copy at 4.895 uA), +1.4 to +4.8 mV (potential at 60.6 nA) and -5.2 to
+-1.7 mV (potential at 4.895 uA). The stretch rows are met too: copy error
+0.19 % at worst (60.6 nA, fast_hot) and noise 0.28 nA rms at worst
+(fast_hot).
 
 Our own row ``compliance_saturation`` is missed: with ce forced to 0.25 V
 at 4.895 uA and slow_cold the copy moves by 0.060 % against the 0.04 % that
@@ -109,7 +110,7 @@ at that point, reads 0.060 % against 2 %.
 
 The model bench took these parameters at typical from its own block runs
 (the mirror alone, A2 alone, A1 with the mirror as its sink): copy gain
-0.99997, copy offset -0.37 nA, transimpedance 99.975 kOhm, A2 offset
+0.99997, copy offset -0.38 nA, transimpedance 99.975 kOhm, A2 offset
 0.138 mV, potential offset 1.95 mV with a slope of -1.32 kOhm, and the stated input noise of 0.2465 nA rms from the noise
 bench. Over the 15 points of the transfer bench the model matches the
 transistors to 0.019 % of full scale. The model's dense linearity and its
@@ -158,11 +159,41 @@ kit's 0.005 um grid, which ``make size`` and the own tests check.
 Layout
 ------
 
-``sense_mirror`` and ``tia_amp`` are drawn by one KLayout Python script each
-(``layout/``) from the kit's PCells, and pass the kit's DRC and LVS in their
-own analog configurations. Every bench of the potentiostat simulates their
-extracted netlists (capacitance only). control_amp and bias stay schematic,
-with estimated wire loads between the blocks.
+All four blocks are drawn by one KLayout Python script each (``layout/``)
+from the kit's PCells, and pass the kit's DRC and LVS in their own analog
+configurations, each with one row on the block alone. Every bench of the
+potentiostat simulates their extracted netlists (capacitance only), with
+estimated wire loads between the blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Worst N+ to tie (um)
+     - Matching
+     - Row on the block alone
+   * - sense_mirror
+     - 85.0 x 81.0
+     - 12.7
+     - M1, M2 and every segment on one centroid, cascodes ABAB over BABA
+     - copy error at both ends of the range
+   * - control_amp
+     - 218.1 x 97.6
+     - 9.5
+     - input pair, folding sinks and load pair interdigitated on one
+       centroid with dummies, Rl folded with dummy strips
+     - setpoint - re with the replica diode at both ends of the range
+   * - tia_amp
+     - 165.6 x 120.5
+     - 14.8
+     - input pair and folding sinks interdigitated with dummies
+     - sum held at vref_tia
+   * - bias
+     - 144.1 x 38.4
+     - 12.0
+     - reference, both outputs and the vm unit in one row on one centroid
+     - copy of the 250 nA outputs with equal drain voltages
 
 .. image:: sense_mirror.png
    :width: 45%
@@ -170,12 +201,16 @@ with estimated wire loads between the blocks.
 .. image:: tia_amp.png
    :width: 45%
 
+.. image:: control_amp.png
+
+.. image:: bias.png
+
 Curves
 ------
 
 Each plot is made by ``make plots`` (gnuplot on data that decks in
-``records/`` write through ``signoff sim records/records.toml``), with
-``sense_mirror`` and ``tia_amp`` extracted, and names its run in its title.
+``records/`` write through ``signoff sim records/records.toml``), with every
+block extracted, and names its run in its title.
 
 .. image:: plots/transfer.png
 
@@ -186,6 +221,25 @@ Each plot is made by ``make plots`` (gnuplot on data that decks in
 .. image:: plots/a2_loop.png
 
 .. image:: plots/noise.png
+
+Step response
+-------------
+
+A step of the sensor current is the first thing a system designer asks of
+the output. A bench switch across the cell moves Rct between 9.9 MOhm and
+122.6 kOhm. Upward, out follows the sensor current, which itself
+overshoots by 13 to 17 % while A1 recharges the double layer, and settles
+to 0.5 % of full scale within about 50 us. Downward there is no undershoot
+worth the name, and out settles within 98 to 168 us. The potential error
+stays within 5 mV during either step. The highest out is 1.054 V at
+slow_cold, 25 mV under the 1.08 V supply, and out follows the current
+there within its 1 to 2 us lag, so A2 does not clip. The figures come from
+``make step`` on the extracted core.
+
+.. image:: plots/step.png
+
+.. include:: ../records/step.rst
+   :start-line: 5
 
 Crossings and mismatch
 ----------------------

@@ -306,13 +306,86 @@ surrounds it, which keeps every N+ area within 12.7 um of a tie (script's
 own figure). The extracted wiring is symmetric to 0.02 fF on d1 and d2 and
 exactly on ce and sum.
 
+Drawing A1 and the bias block
+-----------------------------
+
+``control_amp`` and ``bias`` are drawn in the same way as the mirror and A2,
+and both passed LVS on their first build. A1's input pair is eight two-finger
+units in the order ABBABAAB with a dummy at each end, and the folding sinks
+and the load pair are interdigitated the same way, so that each pair shares
+one centroid (the script prints the offsets, all zero). The folded
+cascodes xnc1 and xnc2 sit side by side, 2.3 um apart in centroid, because
+a cascode's mismatch adds little to the offset. The bias block puts
+the reference diode, both 250 nA outputs and the vm unit in one row in the
+order vm, a1, n0, a2, a2, n0, a1, vm, and the vcas branch in a second row.
+The worst N+ lies 9.5 um (control_amp) and 12.0 um (bias) from a substrate
+tie (``make rules``). These failures cost runs:
+
+- The kit's rppd PCell takes ``l`` as the length of each of its ``b + 1``
+  segments, as the model does, so Rl (``l = 190u``, ``b = 15``) is sixteen
+  190 um segments, about 1.57 MOhm. Its 191 um length sets A1's width of
+  218 um.
+- Rl's dummy strips at the 0.18 um segment space failed drc (Sal.e, Rppd.a,
+  Rppd.c, Rppd.e), because Rl's salicide block reaches 0.2 um past its poly
+  and cut into the dummies' heads. The dummies now sit 0.4 um off Rl. drc
+  then failed on notches (pSD.b, EXTB.b, EXTB.c, Sal.d) that the separate
+  PCells' implant boxes left between them, so one pSD box and one EXTBlock
+  box now cover the whole band.
+- A1's block bench first searched re to a relative tolerance of 1e-4 in the
+  diode current and never converged. The diode current rises about
+  fourfold for each mV of re, and ``alterparam`` passes only six digits, so
+  the search now stops at 1 % of the current, a few uV of re.
+- The bias block's bench first asked for a gate above 0.1 V as a sanity
+  check and printed nothing at fast_hot and 60.6 nA, where the replica's
+  gate sits at 0.042 V. The check is now 0.02 V.
+
+Circuit faults on a drawn A1
+----------------------------
+
+With ``control_amp`` drawn, the first full run failed both planted circuit
+faults (``a1_rl_tenfold`` and ``a1_pair_length``): "no item went from pass to
+fail". Both patched only ``netlist/control_amp.spice``, which no bench
+simulates any more, because every bench now takes A1 from its extracted
+layout. Each fault now patches the layout script with the schematic, as a
+designer who changed a size in both would, and the fault entry redraws the
+block with ``make -B build/gds/control_amp.gds``. Under the patched layout
+the A1 margin falls to -17.8 deg at slow_cold, the potential error reaches
+-37.3 mV at fast_hot, and the model's potential offset moves from +1.95 to
+-27.8 mV (model bench at typical on the patched copy, extracted core).
+
+Bias outputs above 250 nA
+-------------------------
+
+The bias block's own bench found that its 250 nA outputs deliver 13 to 35 %
+more into A1's and A2's bias diodes (+15 % at slow_cold, +26 % at typical,
++35 % at fast_hot, schematic and extracted alike). The reference diode xn0
+sits at 0.24 V while the outputs' drains sit near 0.7 V under the pMOS
+diodes, and in weak inversion at L = 4 um that drain step lowers the
+outputs' threshold enough to raise their current by that much. With both
+drains held at the diode's voltage the copy is exact to 0.003 %. Every
+bench simulates the real currents, so every row is met with them, and the
+quiescent power of 10.2 uW includes them. We kept the circuit as it is.
+The bias block's row (``unit_error``) holds the copy with equal drain
+voltages to 2 %, so that a drawing fault shows, and the bench logs the
+figure into the diodes beside it.
+
+Main job on a fresh clone
+-------------------------
+
+``make`` on a fresh clone stopped with "there is no file
+build/gds/sense_mirror.gds" for every row, because the transfer target did
+not build the layouts that it simulates and only ``.ci/run`` called
+``make layout`` first. Every target that simulates now names the drawn
+blocks' GDS as prerequisites, and ``.ci/run`` runs ``make`` before any
+other target on its clean clone.
+
 Own rule check and the kit's deck
 ---------------------------------
 
 Our own check measures LU.b and the wide-line spacing rules as the
 specification states them (``make rules``). On the drawn blocks the worst
-N+ lies 12.7 um (sense_mirror) and 14.8 um (tia_amp) from a substrate tie,
-and no space beside a wide line is under its limit. While planting a
+N+ lies 12.7 um (sense_mirror), 9.5 um (control_amp), 14.8 um (tia_amp)
+and 12.0 um (bias) from a substrate tie, and no space beside a wide line is under its limit. While planting a
 layout fault we found that the kit's KLayout deck, which signoff's drc
 runs, does not measure the space between two lines that are both wide: its
 own edge shields each wide line from the measurement. The mirror with its
@@ -330,6 +403,12 @@ current plot, so a value taken after one ``op`` is gone after ``reset`` and
 the next ``op``: the mismatch bench prints each point before the next one.
 ``echo`` does not join a variable to following text, so the figure names
 are held whole in variables.
+ngspice's ``if`` compares numbers only: in the step deck ``if $way eq up``
+took each loop word for a vector name, warned that it did not exist and ran
+the same branch for both steps. The loop now runs over the switch's state
+(1 and 0) and names the step from it. ``wrdata step_$way.dat`` failed the
+same way, since ``$way.dat`` is read as one variable name, so the files are
+named without an extension.
 
 The measures shared by several benches live in ``benches/measures/`` and are
 run with ``source``. A sourced file with an ordinary title line is loaded as a

@@ -252,10 +252,10 @@ the output's step response.
      - ``make`` as the first step of ``.ci/run``
    * - 25
      - The datasheet had no step response. Switching Rct from 9.9 MOhm to
-       122.6 kOhm at slow_cold makes out overshoot by about 15 % (1.045 V
-       against 0.947 V final, 35 mV under the 1.08 V supply, with the
-       mirror and A2 drawn). out follows the sensor current, which itself
-       overshoots while A1 recharges the double layer.
+       122.6 kOhm at slow_cold makes out overshoot by about 17 % (1.054 V
+       against 0.947 V final, 25 mV under the 1.08 V supply, every block
+       extracted). out follows the sensor current, which itself overshoots
+       while A1 recharges the double layer.
      - minor
      - ``make step`` records peak, overshoot, settling, the worst potential
        error and the lowest headroom both ways at three corners, and the

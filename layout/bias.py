@@ -1,88 +1,44 @@
 # bias layout: 250 nA units and the vcas branch in a substrate ring, vm and p3 mirrors in a well
 
-import math
-import os
 import sys
 
-import klayout.db as db
-
 import kit
+from kit import BAR, BAR_GAP, ROW_GAP, TRACK, TRACK_PITCH, UNIT_GAP
 
 # metal roles: Metal1 in the devices, Metal2 row tracks, Metal3 straps, Metal4 runs from the well
-TRACK = 0.38
-TRACK_PITCH = 0.8
 TRACK_INSET = 0.5       # tie to the lowest track's centre, less half a pitch
 STRAP = 0.8
 STRAP_SPACE = 0.6
-UNIT_GAP = 0.6
-BAR = 0.5
-BAR_GAP = 0.4
-ROW_GAP = 0.6
 TIE = 0.8
 TIE_GAP = 1.0
 WELL_SPACE = 1.5        # ring tie to the well's edge
 WELL_MARGIN = 1.0
 RUN_SPACE = 0.3         # between runs in the strap channel
 RISE_OFFSET = 1.0       # a well track's rise to Metal4, left of its row
-LATCHUP_LIMIT = 20.0    # LU.b
 
 STRAP_ORDER = ["vss", "ibias", "ib_a1", "ib_a2", "vm", "gate", "vcas", "p3", "vdd"]
 PORTS = ["ibias", "gate", "vcas", "vm", "ib_a1", "ib_a2", "vdd", "vss"]
 
 
-class Block:
-    """The top cell with the bookkeeping for straps, channel runs and latch-up."""
+class Block(kit.Block):
+    """A kit block that also keeps the channel runs, to check them against each other."""
 
     def __init__(self, layout, top):
-        self.layout = layout
-        self.top = top
-        self.strap_x = {}
-        self.reach = {}
+        super().__init__(layout, top)
         self.runs = []
-        self.n_plus = []
-        self.ties = []
-        self.cells = {}
 
     def device(self, name, w, l, ng=1):
-        key = (name, w, l, ng)
-        if key not in self.cells:
-            cell = self.layout.create_cell(name, "SG13_dev", {"w": kit.um(w), "l": kit.um(l), "ng": str(ng)})
-            if cell is None:
-                sys.exit(f"bias: SG13_dev has no PCell {name}")
-            self.cells[key] = cell
-        return self.cells[key]
-
-    def rect(self, name, x1, y1, x2, y2):
-        kit.rect(self.top, name, kit.snap(x1), kit.snap(y1), kit.snap(x2), kit.snap(y2))
-
-    def stack(self, x1, y1, x2, y2, bottom, top):
-        kit.via_stack(self.top, kit.snap(x1), kit.snap(y1), kit.snap(x2), kit.snap(y2), bottom, top)
-
-    def contacts(self, x1, y1, x2, y2):
-        kit.cuts(self.top, "Cont", kit.snap(x1), kit.snap(y1), kit.snap(x2), kit.snap(y2))
+        return super().device(name, w=kit.um(w), l=kit.um(l), ng=str(ng))
 
     def to_strap(self, net, y, layer, x_from, half=TRACK / 2):
-        """A horizontal run at y on layer, from x_from to the net's strap, dropped onto it."""
+        super().to_strap(net, y, layer, x_from, half)
         x0, x1 = self.strap_x[net]
-        self.rect(layer, min(x_from, x0), y - half, max(x_from, x1), y + half)
         if layer == "Metal4":
-            self.stack(x0, y - half, x1, y + half, "Metal3", "Metal4")
             shapes = [(x0, x_from, "Metal4"), (x0, x1, "Metal3")]
         else:
-            self.stack(x0, y - half, x1, y + half, layer, "Metal3")
             bottom = kit.METALS.index(layer)
             shapes = [(x0, x_from, layer)] + [(x0, x1, name) for name in kit.METALS[bottom + 1:3]]
         self.runs.append((net, y - half, y + half, shapes))
-        low, high = self.reach.get(net, (math.inf, -math.inf))
-        self.reach[net] = (min(low, y - half), max(high, y + half))
-
-    def tie(self, x1, y1, x2, y2, kind):
-        self.rect("Activ", x1, y1, x2, y2)
-        if kind == "p":
-            self.rect("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
-            self.ties.append((x1, y1, x2, y2))
-        self.rect("Metal1", x1, y1, x2, y2)
-        self.contacts(x1, y1, x2, y2)
 
     def check_runs(self):
         """No two runs of different nets may meet on one layer in the channel."""
@@ -247,15 +203,10 @@ def row(block, x, tie_top, units, direct, run_layer="Metal2"):
 
 def main(path):
     layout = kit.new_layout()
-    top = layout.create_cell("bias")
-    block = Block(layout, top)
+    block = Block(layout, layout.create_cell("bias"))
 
     # strap channel
-    x = 0.0
-    for net in STRAP_ORDER:
-        block.strap_x[net] = (x, x + STRAP)
-        x += STRAP + STRAP_SPACE
-    ring_x0 = x - STRAP_SPACE + 1.0
+    ring_x0 = block.channel(STRAP_ORDER, STRAP, STRAP_SPACE) - STRAP_SPACE + 1.0
     row_x = ring_x0 + TIE + TIE_GAP
 
     # vcas branch: xm3 (p3 to vss), xmc5 (three segments of three fingers) and xm4 (tri to vss).
@@ -304,55 +255,12 @@ def main(path):
         block.tie(x0, y0, x1, y1, "p")
     for x0, y0, y1 in ((ring_x0, TIE, middle_y), (ring_x1 - TIE, TIE, middle_y),
                        (ring_x0, middle_y + TIE, ring_y1), (units_x1 - TIE, middle_y + TIE, ring_y1)):
-        block.rect("Activ", x0, y0, x0 + TIE, y1)
-        block.rect("pSD", x0 - 0.03, y0, x0 + TIE + 0.03, y1)
-        block.rect("Metal1", x0, y0, x0 + TIE, y1)
-        block.contacts(x0, y0 + 0.1, x0 + TIE, y1 - 0.1)
-        block.ties.append((x0, y0, x0 + TIE, y1))
+        block.ring_side(x0, y0, x0 + TIE, y1)
     for y in (TIE / 2, middle_y + TIE / 2, ring_y1 + TIE / 2):
         block.to_strap("vss", y, "Metal1", x_from=ring_x0 + TIE / 2, half=0.2)
     block.check_runs()
 
-    # straps and ports
-    for net, (x0, x1) in block.strap_x.items():
-        low, high = block.reach[net]
-        block.rect("Metal3", x0, low, x1, high)
-    for net in PORTS:
-        x0, x1 = block.strap_x[net]
-        low, high = block.reach[net]
-        kit.pin(top, "Metal3", x0, low, x1, min(high, low + 2.0), net)
-
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.gds2_write_timestamps = False
-    layout.write(path, options)
-    report(block, top)
-
-
-def box_distance(x, y, box):
-    x0, y0, x1, y1 = box
-    return math.hypot(max(x0 - x, 0, x - x1), max(y0 - y, 0, y - y1))
-
-
-def worst_tie_distance(n_plus, ties, step=0.25):
-    worst = 0.0
-    for x0, y0, x1, y1 in n_plus:
-        nx = max(1, int(math.ceil((x1 - x0) / step)))
-        ny = max(1, int(math.ceil((y1 - y0) / step)))
-        for i in range(nx + 1):
-            for j in range(ny + 1):
-                px, py = x0 + (x1 - x0) * i / nx, y0 + (y1 - y0) * j / ny
-                worst = max(worst, min(box_distance(px, py, tie) for tie in ties))
-    return worst
-
-
-def report(block, top):
-    box = top.dbbox()
-    print(f"bias: {box.width():.2f} um x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
-    worst = worst_tie_distance(block.n_plus, block.ties)
-    print(f"  worst N+ to substrate tie distance: {worst:.2f} um (LU.b limit {LATCHUP_LIMIT:.0f} um)")
-    if worst > LATCHUP_LIMIT:
-        sys.exit("bias: N+ too far from a substrate tie")
+    block.finish(path, PORTS)
 
 
 if __name__ == "__main__":

@@ -1,29 +1,18 @@
 # control_amp layout: A1 with interdigitated pair, folding sinks and loads, and the folded Rl strip
 # Usage: control_amp.py OUT.gds
 
-import math
-import os
 import sys
 
-import klayout.db as db
-
 import kit
+from kit import dummy, nmos, pmos, row, unit
 
 # metal roles: Metal1 in the devices, Metal2 row tracks, Metal3 straps
-TRACK = 0.38
-TRACK_PITCH = 0.8
 STRAP = 0.8
 STRAP_SPACE = 0.6
-UNIT_GAP = 0.6
-GROUP_GAP = 2.0
-BAR = 0.5
-BAR_GAP = 0.4
-ROW_GAP = 0.6
 TIE = 0.8
 TIE_GAP = 1.0
 WELL_MARGIN = 1.0
 WELL_SPACE = 2.5
-LATCHUP_LIMIT = 20.0    # LU.b
 
 # Rl: the PCell's l is the length of each of its b + 1 segments, as in the model
 RL_W = 0.5
@@ -42,190 +31,29 @@ WIDE_STRAPS = {"vss": 1.6, "vdd": 1.6}
 PORTS = ["re", "setpoint", "gate", "vm", "ib", "vdd", "vss"]
 
 
-def nmos(w, l, ng=1):
-    return ("nmos", {"w": kit.um(w), "l": kit.um(l), "ng": ng})
+class Block(kit.Block):
+    def report(self):
+        box = self.top.dbbox()
+        print(f"control_amp: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
 
+        # matched pairs: gate centroids, and the offset between the two halves of each pair
+        centroids = {}
+        for name, x, y in self.fingers:
+            points = centroids.setdefault(name, [])
+            points.append((x, y))
+        print("gate centroids, um (x, y), and offsets within the matched pairs:")
+        for first, second in (("xp1", "xp2"), ("xn1a", "xn2a"), ("xn1b", "xn2b"), ("xpl1", "xpl2"), ("xnc1", "xnc2")):
+            found = []
+            for name in (first, second):
+                points = centroids[name]
+                found.append((sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points)))
+                print(f"  {name:5s} {len(points):2d} fingers  ({found[-1][0]:8.3f}, {found[-1][1]:8.3f})")
+            dx, dy = found[0][0] - found[1][0], found[0][1] - found[1][1]
+            print(f"  {first}-{second} offset ({dx + 0.0:+.4f}, {dy + 0.0:+.4f})")
 
-def pmos(w, l, ng=1):
-    return ("pmos", {"w": kit.um(w), "l": kit.um(l), "ng": ng})
-
-
-def unit(device, gate, nets, names=None):
-    """A placed PCell: gate net (None for a dummy), a net for each strip (None for an inner
-    node of a series stack) and the schematic device of each finger, for the centroids."""
-    pcell, params = device
-    return {"pcell": pcell, "params": params, "gate": gate, "nets": nets, "names": names}
-
-
-def dummy(device):
-    return unit(device, None, None)
-
-
-class Block:
-    """The top cell with the bookkeeping for straps, latch-up and centroids."""
-
-    def __init__(self, layout, top):
-        self.layout = layout
-        self.top = top
-        self.strap_x = {}
-        self.reach = {}
-        self.n_plus = []
-        self.ties = []
-        self.cells = {}
-        self.gate_tracks = {}
-        self.fingers = []
-
-    def device(self, name, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cells:
-            cell = self.layout.create_cell(name, "SG13_dev", params)
-            if cell is None:
-                sys.exit(f"control_amp: SG13_dev has no PCell {name}")
-            self.cells[key] = cell
-        return self.cells[key]
-
-    def rect(self, name, x1, y1, x2, y2):
-        kit.rect(self.top, name, kit.snap(x1), kit.snap(y1), kit.snap(x2), kit.snap(y2))
-
-    def stack(self, x1, y1, x2, y2, bottom, top):
-        kit.via_stack(self.top, kit.snap(x1), kit.snap(y1), kit.snap(x2), kit.snap(y2), bottom, top)
-
-    def contacts(self, x1, y1, x2, y2):
-        kit.cuts(self.top, "Cont", kit.snap(x1), kit.snap(y1), kit.snap(x2), kit.snap(y2))
-
-    def to_strap(self, net, y, layer, x_from, half=TRACK / 2):
-        """A horizontal run at y on layer, from x_from to the net's strap, dropped onto it."""
-        x0, x1 = self.strap_x[net]
-        self.rect(layer, min(x_from, x0), y - half, max(x_from, x1), y + half)
-        self.stack(x0, y - half, x1, y + half, layer, "Metal3")
-        low, high = self.reach.get(net, (math.inf, -math.inf))
-        self.reach[net] = (min(low, y - half), max(high, y + half))
-
-    def tie(self, x1, y1, x2, y2, kind):
-        self.rect("Activ", x1, y1, x2, y2)
-        if kind == "p":
-            self.rect("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
-            self.ties.append((x1, y1, x2, y2))
-        self.rect("Metal1", x1, y1, x2, y2)
-        self.contacts(x1, y1, x2, y2)
-
-
-def layer_of(layout, name):
-    return layout.layer(*kit.LAYERS[name])
-
-
-def geometry(layout, cell):
-    """Active box, poly fingers and Metal1 strip centres of a MOS PCell, in um."""
-    dbu = layout.dbu
-    active = cell.bbox_per_layer(layer_of(layout, "Activ"))
-    fingers = sorted({(s.box.left * dbu, s.box.right * dbu, s.box.top * dbu)
-                      for s in cell.shapes(layer_of(layout, "GatPoly")).each()})
-    metal = list(cell.shapes(layer_of(layout, "Metal1")).each())
-    strips = sorted({round(s.box.center().x * dbu, 3) for s in metal})
-    return {
-        "x0": active.left * dbu, "x1": active.right * dbu,
-        "y0": active.bottom * dbu, "y1": active.top * dbu,
-        "fingers": fingers, "strips": strips,
-        "strip_bottom": min(s.box.bottom for s in metal) * dbu,
-    }
-
-
-def row(block, x, y0, groups, dummy_net, local=()):
-    """One row of MOS units: S/D tracks below, gate bars and gate tracks above.
-
-    Units in a group sit UNIT_GAP apart and share one implant box. A dummy's gate
-    and strips all go to dummy_net. Nets in local join only their own strips and
-    have no strap. Returns the row's top y and right edge.
-    """
-    lower, upper = [], []
-    for group in groups:
-        for part in group:
-            if part["gate"] is not None:
-                lower += [net for net in part["nets"] if net is not None and net not in lower]
-                if part["gate"] not in upper:
-                    upper.append(part["gate"])
-    if any(part["gate"] is None for group in groups for part in group) and dummy_net not in lower:
-        lower.insert(0, dummy_net)
-    track_y = {net: y0 + (k + 0.5) * TRACK_PITCH for k, net in enumerate(lower)}
-    active_y = y0 + len(lower) * TRACK_PITCH + ROW_GAP
-    placed = []
-    for group in groups:
-        group_start = x
-        for part in group:
-            cell = block.device(part["pcell"], **part["params"])
-            shape = geometry(block.layout, cell)
-            ox = kit.snap(x - shape["x0"])
-            oy = kit.snap(active_y - shape["y0"])
-            kit.place(block.top, cell, ox, oy)
-            placed.append((part, shape, ox, oy))
-            if part["pcell"] == "nmos":
-                block.n_plus.append((ox + shape["x0"], oy + shape["y0"], ox + shape["x1"], oy + shape["y1"]))
-            x = ox + shape["x1"] + UNIT_GAP
-        if group[0]["pcell"] == "pmos":
-            tallest = max(geometry(block.layout, block.device(p["pcell"], **p["params"]))["y1"] for p in group)
-            block.rect("pSD", group_start - 0.18, active_y - 0.3, x - UNIT_GAP + 0.18, active_y + tallest + 0.3)
-        x += GROUP_GAP - UNIT_GAP
-
-    top_active = max(oy + shape["y1"] for _, shape, _, oy in placed)
-    poly_top = max(oy + f[2] for _, shape, _, oy in placed for f in shape["fingers"])
-    bar0 = max(top_active + BAR_GAP, poly_top + 0.1)
-    bar1 = bar0 + BAR
-    upper_y = {net: bar1 + ROW_GAP + (k + 0.5) * TRACK_PITCH for k, net in enumerate(upper)}
-    ends = {}
-    block.gate_tracks = upper_y
-
-    def reach(net, xv):
-        low, high = ends.get(net, (math.inf, -math.inf))
-        ends[net] = (min(low, xv), max(high, xv))
-
-    for part, shape, ox, oy in placed:
-        # gate fingers up to a bar
-        fingers = shape["fingers"]
-        for left, right, _ in fingers:
-            block.rect("GatPoly", ox + left, oy + shape["y1"], ox + right, bar1)
-        g0, g1 = ox + fingers[0][0], ox + fingers[-1][1]
-        block.rect("GatPoly", g0, bar0, g1, bar1)
-        block.contacts(g0, bar0, g1, bar1)
-        strips = shape["strips"]
-        nets = part["nets"]
-        if part["gate"] is None:
-            # dummy: gate bar over to the first strip, which rises to meet it
-            nets = [dummy_net] * len(strips)
-            first = ox + strips[0]
-            block.rect("Metal1", first - 0.08, bar0, g1, bar1)
-            block.rect("Metal1", first - 0.08, oy + shape["y1"] - 0.1, first + 0.08, bar1)
-        else:
-            block.rect("Metal1", g0, bar0, g1, bar1)
-            xc = (g0 + g1) / 2
-            yt = upper_y[part["gate"]]
-            block.rect("Metal1", xc - 0.15, bar1 - 0.1, xc + 0.15, yt)
-            block.stack(xc - 0.145, yt - 0.19, xc + 0.145, yt + 0.19, "Metal1", "Metal2")
-            reach(part["gate"], xc)
-            for k, name in enumerate(part["names"] or []):
-                left, right, _ = fingers[k]
-                block.fingers.append((name, ox + (left + right) / 2, oy + (shape["y0"] + shape["y1"]) / 2))
-
-        # source and drain strips down to their tracks
-        assert len(nets) == len(strips), f"{part['pcell']} needs {len(strips)} strip nets"
-        for strip, net in zip(strips, nets):
-            if net is None:
-                continue
-            xs = ox + strip
-            yt = track_y[net]
-            block.rect("Metal1", xs - 0.08, yt, xs + 0.08, oy + shape["strip_bottom"] + 0.1)
-            block.stack(xs - 0.145, yt - 0.19, xs + 0.145, yt + 0.19, "Metal1", "Metal2")
-            reach(net, xs)
-
-    for net, yt in list(track_y.items()) + list(upper_y.items()):
-        if net not in ends:
-            continue
-        low, high = ends[net]
-        if net in local:
-            block.rect("Metal2", low - 0.145, yt - TRACK / 2, high + 0.145, yt + TRACK / 2)
-        else:
-            block.to_strap(net, yt, "Metal2", x_from=high + 0.145)
-    right = max(ox + shape["x1"] for _, shape, ox, _ in placed)
-    return (max(upper_y.values()) + TRACK_PITCH / 2) if upper else bar1, right
+        worst, _ = kit.worst_tie_distance(self.n_plus, self.ties)
+        print(f"worst N+ to substrate tie: {worst:.2f} um, LU.b allows {kit.LATCHUP_LIMIT:.0f}")
+        kit.check_latchup("control_amp", worst)
 
 
 def well(block, x0, y0, net, rows):
@@ -300,18 +128,11 @@ def resistor(block, x0, y0):
 
 
 def main(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("control_amp")
-    block = Block(layout, top)
+    layout = kit.new_layout()
+    block = Block(layout, layout.create_cell("control_amp"))
 
     # strap channel
-    x = 0.0
-    for net in STRAP_ORDER:
-        width = WIDE_STRAPS.get(net, STRAP)
-        block.strap_x[net] = (x, x + width)
-        x += width + STRAP_SPACE
-    device_x = x + 1.0
+    device_x = block.channel(STRAP_ORDER, STRAP, STRAP_SPACE, WIDE_STRAPS) + 1.0
 
     # Rl along the bottom
     band_top, band_right = resistor(block, device_x, 0.2)
@@ -338,11 +159,7 @@ def main(path):
         block.to_strap("vss", (y0 + y1) / 2, "Metal1", x_from=ring_x0 + TIE / 2, half=0.2)
     for x0 in (ring_x0, ring_x1 - TIE):
         for y0, y1 in ((ring_y0 + TIE, middle_y), (middle_y + TIE, ring_y1 - TIE)):
-            block.rect("Activ", x0, y0, x0 + TIE, y1)
-            block.rect("pSD", x0 - 0.03, y0, x0 + TIE + 0.03, y1)
-            block.rect("Metal1", x0, y0, x0 + TIE, y1)
-            block.contacts(x0, y0 + 0.1, x0 + TIE, y1 - 0.1)
-            block.ties.append((x0, y0, x0 + TIE, y1))
+            block.ring_side(x0, y0, x0 + TIE, y1)
 
     # input pair in its own well on tail
     pair_a = unit(pmos(16, 8, 2), "setpoint", ["tail", "f1", "tail"], ["xp1"] * 2)
@@ -362,64 +179,7 @@ def main(path):
              unit(small, "ib", ["vdd", "vcn"]), unit(pmos(1, 4), "drive", ["vdd", "gate"]), dummy(small)]
     well(block, device_x, pair_top + WELL_SPACE, "vdd", [[loads, tail_source, units]])
 
-    # straps and ports
-    for net, (x0, x1) in block.strap_x.items():
-        low, high = block.reach.get(net, (None, None))
-        if low is None:
-            continue
-        block.rect("Metal3", x0, low, x1, high)
-    for net in PORTS:
-        x0, x1 = block.strap_x[net]
-        low, high = block.reach[net]
-        kit.pin(top, "Metal3", x0, low, x1, min(high, low + 2.0), net)
-
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.gds2_write_timestamps = False
-    layout.write(path, options)
-    report(block, top)
-
-
-def box_distance(x, y, box):
-    x0, y0, x1, y1 = box
-    return math.hypot(max(x0 - x, 0, x - x1), max(y0 - y, 0, y - y1))
-
-
-def worst_tie_distance(n_plus, ties, step=0.25):
-    worst = 0.0
-    for x0, y0, x1, y1 in n_plus:
-        nx = max(1, int(math.ceil((x1 - x0) / step)))
-        ny = max(1, int(math.ceil((y1 - y0) / step)))
-        for i in range(nx + 1):
-            for j in range(ny + 1):
-                px, py = x0 + (x1 - x0) * i / nx, y0 + (y1 - y0) * j / ny
-                worst = max(worst, min(box_distance(px, py, tie) for tie in ties))
-    return worst
-
-
-def report(block, top):
-    box = top.dbbox()
-    print(f"control_amp: {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
-
-    # matched pairs: gate centroids, and the offset between the two halves of each pair
-    centroids = {}
-    for name, x, y in block.fingers:
-        points = centroids.setdefault(name, [])
-        points.append((x, y))
-    print("gate centroids, um (x, y), and offsets within the matched pairs:")
-    for first, second in (("xp1", "xp2"), ("xn1a", "xn2a"), ("xn1b", "xn2b"), ("xpl1", "xpl2"), ("xnc1", "xnc2")):
-        found = []
-        for name in (first, second):
-            points = centroids[name]
-            found.append((sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points)))
-            print(f"  {name:5s} {len(points):2d} fingers  ({found[-1][0]:8.3f}, {found[-1][1]:8.3f})")
-        dx, dy = found[0][0] - found[1][0], found[0][1] - found[1][1]
-        print(f"  {first}-{second} offset ({dx + 0.0:+.4f}, {dy + 0.0:+.4f})")
-
-    worst = worst_tie_distance(block.n_plus, block.ties)
-    print(f"worst N+ to substrate tie: {worst:.2f} um, LU.b allows {LATCHUP_LIMIT:.0f}")
-    if worst > LATCHUP_LIMIT:
-        sys.exit("control_amp: N+ too far from a substrate tie")
+    block.finish(path, PORTS)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 # sense_mirror layout: common-centroid sink and copy between matched cascode rows
 
 import math
-import os
 import sys
 
 import klayout.db as db
@@ -32,7 +31,6 @@ VIA_PAD = 0.29            # Metal1 widening under Via1 on a 0.16 um contact stri
 DUMMY_PAD = 0.47          # keeps the dummy gate contact 0.14 um off the active (Cnt.e)
 STRAP = 0.8
 STRAP_PITCH = 3.0
-LATCHUP_LIMIT = 20.0      # LU.b
 
 
 def chain(device):
@@ -281,10 +279,7 @@ def main(path):
 
     # origin at the lower left corner of the ring
     top.transform(db.DTrans(ring_x, 0))
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.gds2_write_timestamps = False
-    layout.write(path, options)
+    kit.write(layout, path)
 
     centre_y = (row_y[half] + row_y[half + MIRROR_ROWS - 1] + heights[half + MIRROR_ROWS - 1]) / 2
     outline = top.dbbox()
@@ -305,20 +300,9 @@ def report(outline, shift, centre_y, fingers, n_plus, ties):
         y = round(sum(p[1] for p in points) / len(points), 4) + 0.0
         print(f"  {name:4s} {len(points):3d} fingers  ({x:+.4f}, {y:+.4f})")
 
-    worst, where = 0.0, None
-    for x0, y0, x1, y1 in n_plus:
-        nx = int(math.ceil((x1 - x0) / 0.25))
-        ny = int(math.ceil((y1 - y0) / 0.25))
-        for i in range(nx + 1):
-            for j in range(ny + 1):
-                x = x0 + (x1 - x0) * i / nx
-                y = y0 + (y1 - y0) * j / ny
-                near = min(math.hypot(max(t[0] - x, 0, x - t[2]), max(t[1] - y, 0, y - t[3])) for t in ties)
-                if near > worst:
-                    worst, where = near, (x + shift, y)
-    print(f"worst N+ to substrate tie: {worst:.2f} um at ({where[0]:.2f}, {where[1]:.2f}), LU.b allows {LATCHUP_LIMIT:.0f}")
-    if worst > LATCHUP_LIMIT:
-        raise SystemExit("sense_mirror.py: N+ too far from a substrate tie")
+    worst, (x, y) = kit.worst_tie_distance(n_plus, ties)
+    print(f"worst N+ to substrate tie: {worst:.2f} um at ({x + shift:.2f}, {y:.2f}), LU.b allows {kit.LATCHUP_LIMIT:.0f}")
+    kit.check_latchup("sense_mirror.py", worst)
 
 
 if __name__ == "__main__":

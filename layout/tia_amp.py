@@ -1,27 +1,17 @@
 # tia_amp layout: A2 with interdigitated input pair and folding sinks, Rf, Cf and Miller capacitor
 # Usage: tia_amp.py OUT.gds
 
-import math
 import sys
 
-import klayout.db as db
-
 import kit
+from kit import dummy, nmos, pmos, row, unit
 
 # metal roles: Metal1 in the devices, Metal2 row tracks, Metal3 straps, Metal4 passives' runs
-TRACK = 0.38
-TRACK_PITCH = 0.8
 STRAP = 0.8
 STRAP_SPACE = 0.6
-UNIT_GAP = 0.6
-GROUP_GAP = 2.0
-BAR = 0.5
-BAR_GAP = 0.4
-ROW_GAP = 0.6
 TIE = 0.8
 TIE_GAP = 1.0
 WELL_MARGIN = 1.0
-LATCHUP_LIMIT = 20.0    # LU.b
 
 # long nMOS column: xsink, xfoldsum, xfoldref and xnbias, all on nbias, one
 # row for each finger, each row three series segments
@@ -37,152 +27,6 @@ STRAP_ORDER = ["sum", "vref_tia", "fb", "vss", "stage", "out", "mirror", "fold_s
 WIDE_STRAPS = {"vss": 1.6, "vdd": 1.6}
 
 
-class Block:
-    """The top cell with the bookkeeping for straps and latch-up."""
-
-    def __init__(self, layout, top):
-        self.layout = layout
-        self.top = top
-        self.strap_x = {}
-        self.reach = {}
-        self.n_plus = []
-        self.ties = []
-        self.cells = {}
-        self.gate_tracks = {}
-
-    def device(self, name, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cells:
-            cell = self.layout.create_cell(name, "SG13_dev", params)
-            if cell is None:
-                sys.exit(f"tia_amp: SG13_dev has no PCell {name}")
-            self.cells[key] = cell
-        return self.cells[key]
-
-    def rect(self, name, x1, y1, x2, y2):
-        kit.rect(self.top, name, kit.snap(x1), kit.snap(y1), kit.snap(x2), kit.snap(y2))
-
-    def stack(self, x1, y1, x2, y2, bottom, top):
-        kit.via_stack(self.top, kit.snap(x1), kit.snap(y1), kit.snap(x2), kit.snap(y2), bottom, top)
-
-    def contacts(self, x1, y1, x2, y2):
-        kit.cuts(self.top, "Cont", kit.snap(x1), kit.snap(y1), kit.snap(x2), kit.snap(y2))
-
-    def to_strap(self, net, y, layer, x_from, half=TRACK / 2):
-        """A horizontal run at y on layer, from x_from to the net's strap, dropped onto it."""
-        x0, x1 = self.strap_x[net]
-        self.rect(layer, min(x_from, x0), y - half, max(x_from, x1), y + half)
-        if layer == "Metal4":
-            self.stack(x0, y - half, x1, y + half, "Metal3", "Metal4")
-        else:
-            self.stack(x0, y - half, x1, y + half, layer, "Metal3")
-        low, high = self.reach.get(net, (math.inf, -math.inf))
-        self.reach[net] = (min(low, y - half), max(high, y + half))
-
-    def tie(self, x1, y1, x2, y2, kind):
-        self.rect("Activ", x1, y1, x2, y2)
-        if kind == "p":
-            self.rect("pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
-            self.ties.append((x1, y1, x2, y2))
-        self.rect("Metal1", x1, y1, x2, y2)
-        self.contacts(x1, y1, x2, y2)
-
-
-def layer_of(layout, name):
-    return layout.layer(*kit.LAYERS[name])
-
-
-def geometry(layout, cell):
-    """Active box, poly fingers and Metal1 strip centres of a MOS PCell, in um."""
-    dbu = layout.dbu
-    active = cell.bbox_per_layer(layer_of(layout, "Activ"))
-    fingers = sorted({(s.box.left * dbu, s.box.right * dbu, s.box.top * dbu)
-                      for s in cell.shapes(layer_of(layout, "GatPoly")).each()})
-    metal = list(cell.shapes(layer_of(layout, "Metal1")).each())
-    strips = sorted({round(s.box.center().x * dbu, 3) for s in metal})
-    return {
-        "x0": active.left * dbu, "x1": active.right * dbu,
-        "y0": active.bottom * dbu, "y1": active.top * dbu,
-        "fingers": fingers, "strips": strips,
-        "strip_bottom": min(s.box.bottom for s in metal) * dbu,
-    }
-
-
-def row(block, x, y0, groups, lower, upper, dummy_net):
-    """One row of MOS units: S/D tracks below, gate bars and gate tracks above.
-
-    groups is a list of unit lists; units in a group sit UNIT_GAP apart and
-    share one implant box. A unit is (pcell, params, gate, strip nets), with
-    gate None for a dummy, whose gate and strips all go to dummy_net.
-    Returns the row's top y and right edge.
-    """
-    track_y = {net: y0 + (k + 0.5) * TRACK_PITCH for k, net in enumerate(lower)}
-    active_y = y0 + len(lower) * TRACK_PITCH + ROW_GAP
-    placed = []
-    for group in groups:
-        group_start = x
-        for pcell, params, gate, nets in group:
-            cell = block.device(pcell, **params)
-            shape = geometry(block.layout, cell)
-            ox = kit.snap(x - shape["x0"])
-            oy = kit.snap(active_y - shape["y0"])
-            kit.place(block.top, cell, ox, oy)
-            placed.append((pcell, shape, ox, oy, gate, nets))
-            if pcell == "nmos":
-                block.n_plus.append((ox + shape["x0"], oy + shape["y0"], ox + shape["x1"], oy + shape["y1"]))
-            x = ox + shape["x1"] + UNIT_GAP
-        if group[0][0] == "pmos":
-            tallest = max(geometry(block.layout, block.device(p, **q))["y1"] for p, q, _, _ in group)
-            block.rect("pSD", group_start - 0.18, active_y - 0.3, x - UNIT_GAP + 0.18, active_y + tallest + 0.3)
-        x += GROUP_GAP - UNIT_GAP
-
-    top_active = max(oy + shape["y1"] for _, shape, _, oy, _, _ in placed)
-    poly_top = max(oy + f[2] for _, shape, _, oy, _, _ in placed for f in shape["fingers"])
-    bar0 = max(top_active + BAR_GAP, poly_top + 0.1)
-    bar1 = bar0 + BAR
-    upper_y = {net: bar1 + ROW_GAP + (k + 0.5) * TRACK_PITCH for k, net in enumerate(upper)}
-    right_end = {}
-    block.gate_tracks = upper_y
-
-    for pcell, shape, ox, oy, gate, nets in placed:
-        # gate fingers up to a bar
-        fingers = shape["fingers"]
-        for left, right, _ in fingers:
-            block.rect("GatPoly", ox + left, oy + shape["y1"], ox + right, bar1)
-        g0, g1 = ox + fingers[0][0], ox + fingers[-1][1]
-        block.rect("GatPoly", g0, bar0, g1, bar1)
-        block.contacts(g0, bar0, g1, bar1)
-        strips = shape["strips"]
-        if gate is None:
-            # dummy: gate bar over to the first strip, which rises to meet it
-            nets = [dummy_net] * len(strips)
-            first = ox + strips[0]
-            block.rect("Metal1", first - 0.08, bar0, g1, bar1)
-            block.rect("Metal1", first - 0.08, oy + shape["y1"] - 0.1, first + 0.08, bar1)
-        else:
-            block.rect("Metal1", g0, bar0, g1, bar1)
-            xc = (g0 + g1) / 2
-            yt = upper_y[gate]
-            block.rect("Metal1", xc - 0.15, bar1 - 0.1, xc + 0.15, yt)
-            block.stack(xc - 0.145, yt - 0.19, xc + 0.145, yt + 0.19, "Metal1", "Metal2")
-            right_end[gate] = max(right_end.get(gate, -math.inf), xc + 0.145)
-
-        # source and drain strips down to their tracks
-        assert len(nets) == len(strips), f"{pcell} needs {len(strips)} strip nets"
-        for strip, net in zip(strips, nets):
-            xs = ox + strip
-            yt = track_y[net]
-            block.rect("Metal1", xs - 0.08, yt, xs + 0.08, oy + shape["strip_bottom"] + 0.1)
-            block.stack(xs - 0.145, yt - 0.19, xs + 0.145, yt + 0.19, "Metal1", "Metal2")
-            right_end[net] = max(right_end.get(net, -math.inf), xs + 0.145)
-
-    for net, yt in list(track_y.items()) + list(upper_y.items()):
-        if net in right_end:
-            block.to_strap(net, yt, "Metal2", x_from=right_end[net])
-    right = max(ox + shape["x1"] for _, shape, ox, _, _, _ in placed)
-    return (max(upper_y.values()) + TRACK_PITCH / 2) if upper else bar1, right
-
-
 def long_column(block, x0, y0, order):
     """The long nMOS stacks one above the other, gates bridged in poly.
 
@@ -192,7 +36,7 @@ def long_column(block, x0, y0, order):
     on vss. Returns the column's top y and the x of the vss strip.
     """
     cell = block.device("nmos", w=kit.um(LONG_W * SEGMENTS), l=kit.um(LONG_L), ng=SEGMENTS)
-    shape = geometry(block.layout, cell)
+    shape = kit.mos_geometry(cell)
     pitch = (shape["y1"] - shape["y0"]) + LONG_GAP
     ox = x0 - shape["x0"]
     strips = [ox + strip for strip in shape["strips"]]
@@ -259,21 +103,11 @@ def long_column(block, x0, y0, order):
 
 
 def main(path):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("tia_amp")
-    block = Block(layout, top)
-
-    nmos = lambda w, l, ng=1: ("nmos", {"w": kit.um(w), "l": kit.um(l), "ng": ng})
-    pmos = lambda w, l, ng=1: ("pmos", {"w": kit.um(w), "l": kit.um(l), "ng": ng})
+    layout = kit.new_layout()
+    block = kit.Block(layout, layout.create_cell("tia_amp"))
 
     # strap channel
-    x = 0.0
-    for net in STRAP_ORDER:
-        width = WIDE_STRAPS.get(net, STRAP)
-        block.strap_x[net] = (x, x + width)
-        x += width + STRAP_SPACE
-    device_x = x + 1.0
+    device_x = block.channel(STRAP_ORDER, STRAP, STRAP_SPACE, WIDE_STRAPS) + 1.0
 
     # nMOS region in a substrate ring
     ring_x0 = device_x
@@ -284,14 +118,14 @@ def main(path):
                                            "fold_sum", "out", None])
     cascode = [
         [
-            (*nmos(4, 1), None, None), (*nmos(4, 1), "ncascode", ["fold_sum", "mirror"]),
-            (*nmos(4, 1), "ncascode", ["fold_ref", "stage"]), (*nmos(4, 1), None, None),
+            dummy(nmos(4, 1)), unit(nmos(4, 1), "ncascode", ["fold_sum", "mirror"]),
+            unit(nmos(4, 1), "ncascode", ["fold_ref", "stage"]), dummy(nmos(4, 1)),
         ],
-        [(*nmos(0.25, 10), "ncascode", ["vss", "ncascode"])],
+        [unit(nmos(0.25, 10), "ncascode", ["vss", "ncascode"])],
     ]
     n_row_y = column_top + TIE_GAP + TIE + TIE_GAP
-    n_top, n_right = row(block, column_x, n_row_y, cascode,
-                         ["vss", "fold_sum", "fold_ref", "mirror", "stage", "ncascode"], ["ncascode"], "vss")
+    n_top, n_right = row(block, column_x, n_row_y, cascode, "vss",
+                         lower=["vss", "fold_sum", "fold_ref", "mirror", "stage", "ncascode"], upper=["ncascode"])
     ring_x1 = max(vss_strip_x + 0.3, n_right) + TIE_GAP + TIE
     ring_y1 = n_top + TIE_GAP + TIE
     middle_y = column_top + TIE_GAP
@@ -301,28 +135,24 @@ def main(path):
         block.tie(x0, y0, x1, y1, "p")
     for x0 in (ring_x0, ring_x1 - TIE):
         for y0, y1 in ((ring_y0 + TIE, middle_y), (middle_y + TIE, ring_y1 - TIE)):
-            block.rect("Activ", x0, y0, x0 + TIE, y1)
-            block.rect("pSD", x0 - 0.03, y0, x0 + TIE + 0.03, y1)
-            block.rect("Metal1", x0, y0, x0 + TIE, y1)
-            block.contacts(x0, y0 + 0.1, x0 + TIE, y1 - 0.1)
-            block.ties.append((x0, y0, x0 + TIE, y1))
+            block.ring_side(x0, y0, x0 + TIE, y1)
     # the column's vss strip runs into the ring
     block.rect("Metal1", vss_strip_x - 0.08, ring_y0, vss_strip_x + 0.08, middle_y + TIE)
     for yv in (ring_y0 + TIE / 2, middle_y + TIE / 2, ring_y1 - TIE / 2):
         block.to_strap("vss", yv, "Metal1", x_from=ring_x0 + TIE / 2, half=0.2)
 
     # input pair in its own well on tail
-    pair_a = (*pmos(12, 4, 2), "sum", ["tail", "fold_sum", "tail"])
-    pair_b = (*pmos(12, 4, 2), "vref_tia", ["tail", "fold_ref", "tail"])
-    pair_dummy = (*pmos(12, 4, 2), None, None)
+    pair_a = unit(pmos(12, 4, 2), "sum", ["tail", "fold_sum", "tail"])
+    pair_b = unit(pmos(12, 4, 2), "vref_tia", ["tail", "fold_ref", "tail"])
+    pair_dummy = dummy(pmos(12, 4, 2))
     well_y0 = ring_y1 + 2.5
     y = well_y0 + WELL_MARGIN
     tail_ties = [y]
     y += TIE + TIE_GAP
     pair_x = device_x + TIE + TIE_GAP
     for pattern in ((pair_a, pair_b, pair_b, pair_a), (pair_b, pair_a, pair_a, pair_b)):
-        y, pair_right = row(block, pair_x, y, [[pair_dummy, *pattern, pair_dummy]],
-                            ["tail", "fold_sum", "fold_ref"], ["sum", "vref_tia"], "tail")
+        y, pair_right = row(block, pair_x, y, [[pair_dummy, *pattern, pair_dummy]], "tail",
+                            lower=["tail", "fold_sum", "fold_ref"], upper=["sum", "vref_tia"])
         y += 0.6
     tail_ties.append(y + TIE_GAP - 0.6)
     sum_y = block.gate_tracks["sum"]
@@ -337,18 +167,19 @@ def main(path):
     y = vdd_y0 + WELL_MARGIN
     vdd_ties = [y]
     y += TIE + TIE_GAP
-    unit = pmos(1, 4)
-    bias_units = [(*unit, None, None), (*unit, "ib", ["vdd", "nbias"]), (*unit, "ib", ["vdd", "tail"]),
-                  (*unit, "ib", ["vdd", "ib"]), (*unit, "ib", ["vdd", "tail"]),
-                  (*unit, "ib", ["vdd", "ncascode"]), (*unit, None, None)]
-    y, bias_right = row(block, pair_x, y, [bias_units], ["vdd", "ib", "nbias", "tail", "ncascode"], ["ib"], "vdd")
+    small = pmos(1, 4)
+    bias_units = [dummy(small), unit(small, "ib", ["vdd", "nbias"]), unit(small, "ib", ["vdd", "tail"]),
+                  unit(small, "ib", ["vdd", "ib"]), unit(small, "ib", ["vdd", "tail"]),
+                  unit(small, "ib", ["vdd", "ncascode"]), dummy(small)]
+    y, bias_right = row(block, pair_x, y, [bias_units], "vdd",
+                        lower=["vdd", "ib", "nbias", "tail", "ncascode"], upper=["ib"])
     y += 0.6
-    top_a = (*pmos(6, 8), "mirror", ["vdd", "mirror"])
-    top_b = (*pmos(6, 8), "mirror", ["vdd", "stage"])
-    top_dummy = (*pmos(6, 8), None, None)
-    drive = (*pmos(60, 1, 6), "stage", ["vdd", "out"] * 3 + ["vdd"])
-    y, top_right = row(block, pair_x, y, [[top_dummy, top_a, top_b, top_b, top_a, top_dummy], [drive]],
-                       ["vdd", "mirror", "stage", "out"], ["mirror", "stage"], "vdd")
+    top_a = unit(pmos(6, 8), "mirror", ["vdd", "mirror"])
+    top_b = unit(pmos(6, 8), "mirror", ["vdd", "stage"])
+    top_dummy = dummy(pmos(6, 8))
+    drive = unit(pmos(60, 1, 6), "stage", ["vdd", "out"] * 3 + ["vdd"])
+    y, top_right = row(block, pair_x, y, [[top_dummy, top_a, top_b, top_b, top_a, top_dummy], [drive]], "vdd",
+                       lower=["vdd", "mirror", "stage", "out"], upper=["mirror", "stage"])
     vdd_ties.append(y + TIE_GAP)
     vdd_right = max(bias_right, top_right) + TIE_GAP
     vdd_y1 = vdd_ties[1] + TIE + WELL_MARGIN
@@ -358,20 +189,7 @@ def main(path):
         block.to_strap("vdd", yt + TIE / 2, "Metal1", x_from=device_x + WELL_MARGIN, half=0.2)
 
     passives(block, sum_y)
-
-    # straps and ports
-    for net, (x0, x1) in block.strap_x.items():
-        low, high = block.reach.get(net, (None, None))
-        if low is None:
-            continue
-        block.rect("Metal3", x0, low, x1, high)
-    for net in ("sum", "vref_tia", "out", "fb", "ib", "vdd", "vss"):
-        x0, x1 = block.strap_x[net]
-        low, high = block.reach[net]
-        kit.pin(top, "Metal3", x0, low, x1, min(high, low + 2.0), net)
-
-    layout.write(path)
-    report(block, top)
+    block.finish(path, ["sum", "vref_tia", "out", "fb", "ib", "vdd", "vss"])
 
 
 def passives(block, sum_y):
@@ -452,32 +270,6 @@ def cap_plates(block, right, top_y, bottom_y, top_to, bottom_to):
             block.to_strap(target, y, "Metal4", x_from=pad0, half=0.35)
         else:
             block.rect("Metal4", pad0, y - 0.35, target, y + 0.35)
-
-
-def box_distance(x, y, box):
-    x0, y0, x1, y1 = box
-    return math.hypot(max(x0 - x, 0, x - x1), max(y0 - y, 0, y - y1))
-
-
-def worst_tie_distance(n_plus, ties, step=0.25):
-    worst = 0.0
-    for x0, y0, x1, y1 in n_plus:
-        nx = max(1, int(math.ceil((x1 - x0) / step)))
-        ny = max(1, int(math.ceil((y1 - y0) / step)))
-        for i in range(nx + 1):
-            for j in range(ny + 1):
-                px, py = x0 + (x1 - x0) * i / nx, y0 + (y1 - y0) * j / ny
-                worst = max(worst, min(box_distance(px, py, tie) for tie in ties))
-    return worst
-
-
-def report(block, top):
-    box = top.dbbox()
-    print(f"tia_amp: {box.width():.2f} um x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
-    worst = worst_tie_distance(block.n_plus, block.ties)
-    print(f"  worst N+ to substrate tie distance: {worst:.2f} um (LU.b limit {LATCHUP_LIMIT:.0f} um)")
-    if worst > LATCHUP_LIMIT:
-        sys.exit("tia_amp: N+ too far from a substrate tie")
 
 
 if __name__ == "__main__":

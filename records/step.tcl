@@ -37,7 +37,10 @@ foreach corner $corners {
         set row [list $corner $label]
         foreach {name heading format} $columns {
             if {[dict exists $figures ${name}_$way]} {
-                lappend row [format $format [dict get $figures ${name}_$way]]
+                set text [format $format [dict get $figures ${name}_$way]]
+                # a figure that rounds to zero reads without its sign
+                if {[regexp {^[-+]0\.0+$} $text]} {set text [string range $text 1 end]}
+                lappend row $text
             } else {
                 puts stderr "step: ${name}_$way missing at $corner"
                 set failed 1

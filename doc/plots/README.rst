@@ -4,7 +4,8 @@ Datasheet plots
 Each PNG is made by ``make plots``, which runs the plot decks in records
 through ``signoff sim records/records.toml BENCH --corner CORNER`` and then
 gnuplot on plots.gp. Every plot names its run and its corners in its title.
-sense_mirror and tia_amp are extracted, control_amp and bias are schematics.
+Every block is extracted. step.png comes from ``make step`` instead, which
+runs records/step.sp the same way and then gnuplot on step.gp.
 
 .. list-table::
    :header-rows: 1
@@ -27,3 +28,6 @@ sense_mirror and tia_amp are extracted, control_amp and bias are schematics.
    * - noise.png
      - input-referred current noise density at 4.895 uA
      - plot_noise, typical, slow_cold and fast_hot
+   * - step.png
+     - out and the potential error after a step of Rct both ways
+     - step, slow_cold

@@ -21,31 +21,33 @@ A1 drives the sink's gate in current mode: its output sets the current of a pMOS
 
 ## Results
 
-Figures from `signoff run signoff/nantrode.toml` (mismatch rows: 30 fixed seeds at typical). Every bench simulates `sense_mirror` and `tia_amp` as their extracted layouts (capacitance only) and `control_amp` and `bias` as schematics, with the kit's `cparasitic` as wire loads between the blocks. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
+Figures from `signoff run signoff/nantrode.toml` (mismatch rows: 30 fixed seeds at typical). Every bench simulates all four blocks (`sense_mirror`, `control_amp`, `tia_amp` and `bias`) as their extracted layouts (capacitance only), with the kit's `cparasitic` as estimated wire loads between the blocks. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
 
 | Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Transimpedance, best-fit slope | 97 to 103 kOhm | 99.97 kOhm | typical | extracted mirror and A2, transfer |
-| Nonlinearity | 0.5 % FS | 0.032 % FS | fast_hot | extracted mirror and A2, transfer |
-| Copy error at 60.6 nA | 2 % (0.5 % stretch) | 0.21 % | fast_hot | extracted mirror and A2, transfer |
-| Copy error at 4.895 uA | 2 % (0.5 % stretch) | 0.0008 % | typical | extracted mirror and A2, transfer |
-| Copy error under mismatch, 60.6 nA | 3 % | +1.40 % | typical | extracted mirror and A2, mismatch |
-| Copy error under mismatch, 4.895 uA | 3 % | +0.60 % | typical | extracted mirror and A2, mismatch |
-| Potential error, every point of the sweep | 15 mV | +4.8 mV | fast_hot | extracted mirror and A2, transfer |
-| Potential error under mismatch, 60.6 nA | 15 mV | +4.4 mV | typical | extracted mirror and A2, mismatch |
-| Potential error under mismatch, 4.895 uA | 15 mV | -5.0 mV | typical | extracted mirror and A2, mismatch |
-| Input-referred noise, 0.1 Hz to 1 kHz | 1 nA rms (0.3 stretch) | 0.28 nA rms | fast_hot | extracted mirror and A2, noise |
-| A1 phase margin, six Rct values | 45 deg | 63.0 deg | slow_cold | extracted mirror and A2, a1_loop |
-| A2 phase margin, 60.6 nA and 4.895 uA | 45 deg | 55.1 deg | fast_hot | extracted mirror and A2, a2_loop |
-| Quiescent power at 60.6 nA | 18 uW | 10.2 uW | typical | extracted mirror and A2, power |
-| Copy error, 0.25 V across the sink stack | 2 % | 0.060 % | slow_cold | extracted mirror and A2, compliance |
-| Start-up to regulation | 10 ms | 0.44 ms | fast_hot | extracted mirror and A2, startup |
-| Model against transistors | 0.5 % FS | 0.019 % FS | typical | model against extracted mirror and A2, model |
-| Copy shift, ce from 0.30 to 0.25 V (own row) | 0.04 % | 0.060 %, missed | slow_cold | extracted mirror and A2, compliance |
+| Transimpedance, best-fit slope | 97 to 103 kOhm | 99.97 kOhm | typical | extracted core, transfer |
+| Nonlinearity | 0.5 % FS | 0.032 % FS | fast_hot | extracted core, transfer |
+| Copy error at 60.6 nA | 2 % (0.5 % stretch) | 0.19 % | fast_hot | extracted core, transfer |
+| Copy error at 4.895 uA | 2 % (0.5 % stretch) | 0.0007 % | typical | extracted core, transfer |
+| Copy error under mismatch, 60.6 nA | 3 % | +1.38 % | typical | extracted core, mismatch |
+| Copy error under mismatch, 4.895 uA | 3 % | +0.61 % | typical | extracted core, mismatch |
+| Potential error, every point of the sweep | 15 mV | +4.8 mV | fast_hot | extracted core, transfer |
+| Potential error under mismatch, 60.6 nA | 15 mV | +4.8 mV | typical | extracted core, mismatch |
+| Potential error under mismatch, 4.895 uA | 15 mV | -5.2 mV | typical | extracted core, mismatch |
+| Input-referred noise, 0.1 Hz to 1 kHz | 1 nA rms (0.3 stretch) | 0.28 nA rms | fast_hot | extracted core, noise |
+| A1 phase margin, six Rct values | 45 deg | 62.2 deg | slow_cold | extracted core, a1_loop |
+| A2 phase margin, 60.6 nA and 4.895 uA | 45 deg | 55.1 deg | fast_hot | extracted core, a2_loop |
+| Quiescent power at 60.6 nA | 18 uW | 10.2 uW | typical | extracted core, power |
+| Copy error, 0.25 V across the sink stack | 2 % | 0.060 % | slow_cold | extracted core, compliance |
+| Start-up to regulation | 10 ms | 0.44 ms | fast_hot | extracted core, startup |
+| Model against transistors | 0.5 % FS | 0.019 % FS | typical | model against extracted core, model |
+| Copy shift, ce from 0.30 to 0.25 V (own row) | 0.04 % | 0.060 %, missed | slow_cold | extracted core, compliance |
 
 The quiescent power counts the 250 nA of ibias as supply current. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). Every row of the specification is met, and the stretch rows too. The last row is our own: it asks that the stack stay saturated with 0.25 V across it, which analysis and three recorded attempts show out of reach, so it stays in `signoff/pending` with its best figure. `make crossings` ran the blocks' shortest benches at 13 crossings of the ranges, and every binding row held (`records/crossings.rst`).
 
 The transimpedance is untrimmed. It follows rhigh's spread and temperature coefficient from 68 kOhm at fast_hot to 133 kOhm at slow_cold, where `out` peaks at 0.947 V, 133 mV below the 1.08 V supply.
+
+After a step of Rct from 9.9 MOhm to 122.6 kOhm, `out` follows the sensor current, which overshoots by 13 to 17 % while A1 recharges the double layer, and settles to 0.5 % of full scale within about 50 us. At slow_cold it peaks at 1.054 V, 25 mV under the supply, without clipping. The step record (`make step`, `records/step.rst`) gives both directions at three corners on the extracted core.
 
 ## Ports
 
@@ -64,14 +66,16 @@ The working electrode is held by the system at 1.0 V, outside the IP.
 
 ## Layout
 
-`sense_mirror` and `tia_amp` are drawn by one KLayout script each (`layout/sense_mirror.py`, `layout/tia_amp.py`) from the kit's SG13_dev PCells, with their straps, vias, ties and guard rings placed by coordinates. KLayout runs no Tcl, so the layout scripts are Python with the klayout module, while every other script is Tcl. `make layout` writes the GDS to `build/gds`, and the GDS is never committed.
+All four blocks are drawn by one KLayout script each (`layout/sense_mirror.py`, `layout/control_amp.py`, `layout/tia_amp.py`, `layout/bias.py`) from the kit's SG13_dev PCells, with their straps, vias, ties and guard rings placed by coordinates, and the drawing functions that they share in `layout/kit.py`. KLayout runs no Tcl, so the layout scripts are Python with the klayout module, while every other script is Tcl. `make layout` writes the GDS to `build/gds`, and the GDS is never committed.
 
 | Block | Size | Checks |
 |---|---|---|
 | sense_mirror | 85.0 x 81.0 um | DRC and LVS clean, M1 and M2 on one centroid in x and y with every segment, worst N+ to tie 12.7 um |
+| control_amp | 218.1 x 97.6 um | DRC and LVS clean, input pair, folding sinks and load pair each interdigitated on one centroid with dummies, Rl folded with dummy strips, worst N+ to tie 9.5 um |
 | tia_amp | 165.6 x 120.5 um | DRC and LVS clean, worst N+ to tie 14.8 um |
+| bias | 144.1 x 38.4 um | DRC and LVS clean, reference, outputs and vm unit on one centroid, worst N+ to tie 12.0 um |
 
-Each drawn block has its own configuration of kind analog (`signoff/sense_mirror.toml`, `signoff/tia_amp.toml`) with one row on the block alone. `make rules` runs our own measurement of LU.b and the wide-line spacing rules on both blocks, and `make pictures` draws `doc/sense_mirror.png` and `doc/tia_amp.png`.
+Each drawn block has its own configuration of kind analog (`signoff/sense_mirror.toml`, `signoff/control_amp.toml`, `signoff/tia_amp.toml`, `signoff/bias.toml`) with one row on the block alone. `make rules` runs our own measurement of LU.b and the wide-line spacing rules on all four blocks, and `make pictures` draws `doc/BLOCK.png` for each.
 
 ## Running
 
@@ -80,11 +84,11 @@ make            # transfer bench at typical, prints the curve's figures
 make test       # own tests of the sizing, measurement, model and rule-check scripts
 ```
 
-`make lut size` builds the gm/ID lookup tables in `build/lut` and prints each device's width, gm/ID, threshold, saturation voltage and gate capacitance from the figures in `sizing/choices.tcl`, checks every width against the netlists, and runs the gate-drive checks. `make bench BENCH=a1_loop CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off of the potentiostat. `make model` runs the real-number model's bench. Records too long for CI are make targets whose results are committed under `records/` with the command that made them: `crossings`, `saturation`, `transimpedance`, `nodes`, `plots`, `sizing_table`, `results` and `model_records`. `.ci/run` builds the tables and layouts from a clean clone, runs our rule check and tests, and runs `signoff run` on every configuration in `signoff/`.
+`make lut size` builds the gm/ID lookup tables in `build/lut` and prints each device's width, gm/ID, threshold, saturation voltage and gate capacitance from the figures in `sizing/choices.tcl`, checks every width against the netlists, and runs the gate-drive checks. `make bench BENCH=a1_loop CORNER=slow_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off of the potentiostat. `make model` runs the real-number model's bench. Records too long for CI are make targets whose results are committed under `records/` with the command that made them: `crossings`, `saturation`, `transimpedance`, `nodes`, `plots`, `step`, `sizing_table`, `results` and `model_records`. Every target that simulates builds the layouts it needs first. `.ci/run` runs `make` first on a clean clone, then builds the tables and layouts, runs our rule check and tests, and runs `signoff run` on every configuration in `signoff/`.
 
 ## Tools
 
-The project needs the `signoff` command, which is this project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It also needs ngspice, KLayout's Python module (klayout, with klayout.lay for the pictures), Verilator and g++ for the model, tclsh with tcllib, GNU make, patch, and the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`). signoff runs Magic and netgen itself for extraction and LVS. `.ci/run` installs the Debian packages tcl, tcllib, make, patch, verilator and g++ where they are missing, and the klayout package from PyPI where no Python has the module. The plots need gnuplot from Debian's gnuplot-nox, which `make plots` uses outside CI.
+The project needs the `signoff` command, which is this project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It also needs ngspice, KLayout's Python module (klayout, with klayout.lay for the pictures), Verilator and g++ for the model, tclsh with tcllib, GNU make, patch, and the IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`). signoff runs Magic and netgen itself for extraction and LVS. `.ci/run` installs the Debian packages tcl, tcllib, make, patch, verilator and g++ where they are missing, and the klayout package from PyPI where no Python has the module. The plots need gnuplot from Debian's gnuplot-nox, which `make plots` and `make step` use outside CI.
 
 ## Files
 
