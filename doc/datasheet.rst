@@ -249,11 +249,11 @@ A1, a2_loop for A2, startup, and compliance) ran once at 13 crossings of
 the specification's ranges: slow and cold with both supplies and both
 passive corners, fast and hot at 1.08 V with both passive corners, fast and
 cold, slow and hot at 1.2 and 1.08 V, and sf and fs at both temperature
-ends (``make crossings``, drawn blocks extracted). Every binding row held
-in all 65 runs. The lowest margins were 54.1 deg for A2 and 61.5 deg for
-A1, and the largest potential error 4.9 mV. With ce forced to 0.25 V the
-copy error reaches 0.27 % at ss, 70 C, 1.08 V, where the stack needs
-0.34 V, against 0.060 % at slow_cold. That is far inside the 2 % of the
+ends (``make crossings``, every block extracted). Every binding row held
+in all 65 runs. The lowest margins were 54.1 deg for A2 (ff, 70 C, 1.08 V,
+bcs) and 60.7 deg for A1 (ss, 0 C, 1.32 V, wcs), and the largest potential
+error 4.9 mV. With ce forced to 0.25 V the copy error reaches 0.27 % at
+ss and 70 C, where the stack needs 0.34 V, against 0.060 % at slow_cold. That is far inside the 2 % of the
 compliance row, which the specification states at slow_cold.
 
 .. include:: ../records/crossings.rst

@@ -43,7 +43,7 @@ Figures from `signoff run signoff/nantrode.toml` (mismatch rows: 30 fixed seeds 
 | Model against transistors | 0.5 % FS | 0.019 % FS | typical | model against extracted core, model |
 | Copy shift, ce from 0.30 to 0.25 V (own row) | 0.04 % | 0.060 %, missed | slow_cold | extracted core, compliance |
 
-The quiescent power counts the 250 nA of ibias as supply current. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). Every row of the specification is met, and the stretch rows too. The last row is our own: it asks that the stack stay saturated with 0.25 V across it, which analysis and three recorded attempts show out of reach, so it stays in `signoff/pending` with its best figure. `make crossings` ran the blocks' shortest benches at 13 crossings of the ranges, and every binding row held (`records/crossings.rst`).
+The quiescent power counts the 250 nA of ibias as supply current. The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives). Every row of the specification is met, and the stretch rows too. The last row is our own: it asks that the stack stay saturated with 0.25 V across it, which analysis and three recorded attempts show out of reach, so it stays in `signoff/pending` with its best figure. `make crossings` ran the blocks' shortest benches at 13 crossings of the ranges on the extracted core, and every binding row held in all 65 runs (`records/crossings.rst`).
 
 The transimpedance is untrimmed. It follows rhigh's spread and temperature coefficient from 68 kOhm at fast_hot to 133 kOhm at slow_cold, where `out` peaks at 0.947 V, 133 mV below the 1.08 V supply.
 
