@@ -1,5 +1,5 @@
 * Shared bench harness: cell, references, bias source, load
-* The deck supplies vdd, ibias and the parameters rct and rcnt.
+* The deck supplies vdd, ibias, high_gain and the parameters rct and rcnt.
 vwe we_src 0 1.0
 xcell we_src we s ce cell rct={rct} rcnt={rcnt}
 
@@ -16,5 +16,5 @@ rref_tia tia_src vref_tia 1k
 * bias current source with 100 MOhm output resistance
 rbias vdd ibias 100meg
 
-xdut vdd 0 re ce setpoint vref_tia ibias out out nantrode_core
+xdut vdd 0 re ce setpoint vref_tia ibias high_gain out out nantrode_core
 cload out 0 2p

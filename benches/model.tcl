@@ -1,13 +1,14 @@
 #!/usr/bin/env tclsh
 # Real-number model against the transistors at one corner
 #
-# The model's parameters come from three block simulations, each deck in
-# model/decks:
-#   mirror.sp  sense_mirror with the bias block's vcas: copy gain and offset
-#   a2.sp      A2 alone: transimpedance and A2's offset
-#   a1.sp      A1 with the mirror as its sink: potential error, offset and slope
+# The model's parameters come from block simulations, each deck in model/decks:
+#   mirror.sp      sense_mirror with the bias block's vcas: copy gain and offset
+#   a2.sp          A2 alone in the wide range: transimpedance and A2's offset
+#   a2_narrow.sp   the same in the narrow range (high_gain at vdd)
+#   a1.sp          A1 with the mirror as its sink: potential error, offset and slope
 # whole.sp runs the whole circuit over the transfer bench's 15 Rct values, and
-# the model is run under Verilator at the sensor currents found there.
+# whole_narrow.sp over 15 values from 9.9 MOhm to 490.4 kOhm in the narrow
+# range. The model is run under Verilator at the sensor currents found there.
 
 set root [pwd]
 source [file join $root model fit.tcl]
@@ -66,25 +67,35 @@ proc main {} {
     # block simulations
     set mirror [fit::points mirror [simulate mirror] mirror_point 2 $points]
     set a2 [fit::points a2 [simulate a2] a2_point 3 $points]
+    set a2_narrow [fit::points a2_narrow [simulate a2_narrow] a2_point 3 $points]
     set a1 [fit::points a1 [simulate a1] a1_point 2 $points]
-    set parameters [fit::parameters $mirror $a2 $a1]
+    set parameters [fit::parameters $mirror $a2 $a2_narrow $a1]
 
-    # the whole circuit
+    # the whole circuit in each range
     set whole [fit::points whole [simulate whole] whole_point 3 $points]
+    set whole_narrow [fit::points whole_narrow [simulate whole_narrow] whole_point 3 $points]
     set currents [fit::column $whole 0]
+    set narrow_currents [fit::column $whole_narrow 0]
 
     # the model at the same currents, noise off
     set binary [verilate::build [file join $run_folder verilator] $parameters]
     set output [file join $run_folder model.out]
     verilate::run $binary $currents $output
     set model [verilate::read_output $output $points]
+    set narrow_output [file join $run_folder model_narrow.out]
+    verilate::run $binary $narrow_currents $narrow_output 1 narrow
+    set model_narrow [verilate::read_output $narrow_output $points]
 
     set transfer [fit::transfer_error $currents [fit::column $whole 1] [fit::column $model 2]]
     set potential [fit::worst_difference [fit::column $whole 2] [fit::column $model 3]]
+    set narrow_transfer [fit::transfer_error $narrow_currents \
+        [fit::column $whole_narrow 1] [fit::column $model_narrow 2]]
 
     puts "transfer_error_pct_fs = [format %.6g [dict get $transfer error_pct_fs]]"
     puts "full_scale_v = [format %.6g [dict get $transfer full_scale_v]]"
     puts "potential_difference_mv = [format %.6g [expr {1e3 * $potential}]]"
+    puts "narrow_transfer_error_pct_fs = [format %.6g [dict get $narrow_transfer error_pct_fs]]"
+    puts "narrow_full_scale_v = [format %.6g [dict get $narrow_transfer full_scale_v]]"
     puts [fit::print_parameters $parameters]
 }
 

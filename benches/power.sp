@@ -6,6 +6,7 @@ vdd vdd 0 {vdd}
 
 * the bias source hangs on vdd, so its 250 nA counts as supply current
 ibias vdd ibias 250n
+vhigh_gain high_gain 0 0 $ wide range
 .include benches/fixture.spice
 
 .include benches/copy_probe.spice

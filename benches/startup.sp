@@ -4,6 +4,7 @@
 .param rct=9.9e6 rcnt=20k
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 ibias vdd ibias dc 250n pwl(0 0 10u 250n)
+vhigh_gain high_gain 0 0 $ wide range
 .include benches/fixture.spice
 
 .control

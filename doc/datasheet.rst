@@ -6,14 +6,17 @@ sensor, built on IHP SG13G2 from sg13_lv devices, rppd and rhigh resistors
 and MIM capacitors. It holds the working electrode 0.6 V above the
 reference electrode and turns the sensor current, from 60.6 nA to
 4.895 uA, into a voltage at a nominal 100 kOhm, so that
-``out = 0.3 V + 100 kOhm x I``. It runs from 1.08 to 1.32 V and from 0 to
-70 C. There is no trim and no logic, so every error below is untrimmed.
+``out = 0.3 V + 100 kOhm x I``. With the input ``high_gain`` at vdd the
+transimpedance becomes 400 kOhm, so that a sensor whose current stays
+below 1.2235 uA fills the same 0.49 V above 0.3 V (the narrow range). It
+runs from 1.08 to 1.32 V and from 0 to 70 C. There is no trim, so every
+error below is untrimmed.
 
 The control amplifier A1 servoes the reference electrode to 0.4 V by setting
 the current that the counter electrode sinks through M1. A cascode mirror
 copies that current into M2, and the transimpedance amplifier A2 holds the
 copy's drain at 0.3 V and returns the copy through its rhigh feedback
-resistor Rf. A1 drives M1's gate in current mode, through a pMOS
+resistor R1, and through R1 and R2 in the narrow range. A1 drives M1's gate in current mode, through a pMOS
 transconductor into a diode-connected 1:8 replica of M1, because the kit's
 long nMOS needs a gate near 0 V at 60.6 nA at the fast, hot corner. The
 cascode gate vcas comes from a replica branch (a 1:8 replica of the cascode
@@ -33,8 +36,13 @@ Block diagram
                                                                   M2      vss
                                                                    |
                                                  sense_mirror     MC2 -- sum
-              vref_tia 0.3 V --(+) A2 --+-- out                            |
-                             sum (-)    +--[ Rf 100k rhigh || Cf 1p ]------+
+              vref_tia 0.3 V --(+) A2 --+-- out
+                             sum (-)    |
+                                        +--[ R1 100k || C1 1p ]-- tap
+                                                                   |
+                                                                   +--[ R2 300k || C2 3p ]--+
+                                                                   +--------- S ------------+-- sum
+                               high_gain --> inverter --> S's gate (S on with high_gain at vss)
      ibias 250 nA --> bias: plain mirrors to A1 and A2, vm replica,
                       vcas branch (xm3 1:8 sense, xmc5 cascode replica, xm4 triode replica)
 
@@ -51,11 +59,15 @@ ce        output     counter electrode, sunk by the mirror
 setpoint  input      0.4 V, the reference electrode's target
 vref_tia  input      0.3 V, A2's reference and the copy's drain voltage
 ibias     input      250 nA into the pin
-out       output     0.3 V + 100 kOhm x sensor current, drives 2 pF
+high_gain input      vss selects 100 kOhm (60.6 nA to 4.895 uA), vdd
+                     selects 400 kOhm (60.6 nA to 1.2235 uA)
+out       output     0.3 V + 100 kOhm x sensor current (400 kOhm with
+                     high_gain at vdd), drives 2 pF
 ========  =========  ====================================================
 
 The working electrode is held by the system at 1.0 V through 100 Ohm,
-outside the IP.
+outside the IP. high_gain is a logic input with no pull and must be driven
+to vdd or vss. Its inverter inside A2 draws no static current.
 
 Operating conditions
 --------------------
@@ -65,7 +77,8 @@ Condition              Range
 =====================  =====================================================
 Supply                 1.08 to 1.32 V
 Temperature            0 to 70 C
-Sensor current         60.6 nA to 4.895 uA
+Sensor current         60.6 nA to 4.895 uA, 60.6 nA to 1.2235 uA in the
+                       narrow range
 Cell                   Rct 9.9 MOhm to 122.6 kOhm with 10 nF, counter branch
                        1 kOhm and 20 kOhm with 10 nF
 References             0.4 V and 0.3 V through 1 kOhm
@@ -93,12 +106,17 @@ at the others.
 
 .. include:: ../records/results.rst
 
-Every binding row is met at every corner on the extracted core. The
-mismatch rows read -1.09 to +1.38 % (copy at 60.6 nA), -0.51 to +0.61 %
-(copy at 4.895 uA), +1.4 to +4.8 mV (potential at 60.6 nA) and -5.2 to
--1.7 mV (potential at 4.895 uA). The stretch rows are met too: copy error
-0.19 % at worst (60.6 nA, fast_hot) and noise 0.28 nA rms at worst
-(fast_hot).
+Every binding row is met at every corner on the extracted core, with
+high_gain at vss. The mismatch rows read -1.22 to +1.27 % (copy at
+60.6 nA), -0.51 to +0.61 % (copy at 4.895 uA), +1.4 to +4.8 mV (potential
+at 60.6 nA) and -5.2 to -1.7 mV (potential at 4.895 uA). The noise stretch
+row is met (0.28 nA rms at fast_hot). The stretch row on the copy error at
+60.6 nA is missed at fast_hot, at 1.08 % against 0.5 %, though it was met
+at 0.19 % before the narrow range was added. The range switch S is on in
+the wide range with its gate at vdd, and at 70 C and 1.32 V it passes
+0.8 nA of gate current into sum, which A2 returns through R1. That is an
+offset of 0.8 nA at the input, which does not change the gain or the
+linearity (design notes, section "S's gate current in the wide range").
 
 Our own row ``compliance_saturation`` is missed: with ce forced to 0.25 V
 at 4.895 uA and slow_cold the copy moves by 0.060 % against the 0.04 % that
@@ -109,18 +127,20 @@ section "Cascodes out of saturation at full scale", and
 at that point, reads 0.060 % against 2 %.
 
 The model bench took these parameters at typical from its own block runs
-(the mirror alone, A2 alone, A1 with the mirror as its sink): copy gain
-0.99997, copy offset -0.38 nA, transimpedance 99.975 kOhm, A2 offset
-0.138 mV, potential offset 1.95 mV with a slope of -1.32 kOhm, and the stated input noise of 0.2465 nA rms from the noise
-bench. Over the 15 points of the transfer bench the model matches the
-transistors to 0.019 % of full scale. The model's dense linearity and its
+(the mirror alone, A2 alone in each range, A1 with the mirror as its
+sink): copy gain 0.99997, copy offset -0.38 nA, transimpedance
+99.976 kOhm with an A2 offset of 0.132 mV, 399.83 kOhm and 0.147 mV in
+the narrow range, potential offset 1.95 mV with a slope of -1.32 kOhm,
+and the stated input noise of 0.2389 nA rms from the noise bench. Over the
+15 points of the transfer bench the model matches the transistors to
+0.019 % of full scale, and over 15 points of the narrow range to 0.038 %. The model's dense linearity and its
 noise record are in ``records/model_linearity.rst`` and
 ``records/model_noise.rst`` (``make model_records``).
 
 Transimpedance over process and temperature
 -------------------------------------------
 
-The transimpedance is Rf, an rhigh resistor, so it follows the rhigh
+The transimpedance is R1, an rhigh resistor, so it follows the rhigh
 sheet resistance (1360, 1020 and 1700 Ohm/sq at typical, bcs and wcs) and
 its temperature coefficient of about -2300 ppm/K. Untrimmed, it spans 68
 to 133 kOhm across the corners. The process spread alone moves it from 75
@@ -134,7 +154,7 @@ absolute current must calibrate the gain.
 Node voltages and output headroom
 ---------------------------------
 
-The output peaks at full scale, where it is highest at slow_cold because Rf
+The output peaks at full scale, where it is highest at slow_cold because R1
 is largest there (133 kOhm, 0.947 V out). That leaves 133 mV to the
 1.08 V supply, which A2's pMOS output stage needs to stay saturated with
 5.4 uA. M1's drain follows the stack's saturation voltage from 0.13 V at
@@ -142,6 +162,44 @@ is largest there (133 kOhm, 0.947 V out). That leaves 133 mV to the
 60.6 nA and fast_hot.
 
 .. include:: ../records/nodes.rst
+   :start-line: 5
+
+Narrow range
+------------
+
+With high_gain at vdd the inverter inside A2 turns the switch S off, and
+R2 (300 kOhm) joins R1 in A2's feedback, with C2 (3 pF) across it. A sensor
+whose current stays below 1.2235 uA then fills the same 0.49 V above
+0.3 V as the wide range does at 4.895 uA, so the output's headroom and the
+converter that follows see the same swing. The lowest current stays at
+60.6 nA in both ranges. R1 and R2 are eight equal rhigh halves of 2 um by
+70.5 um in one row, so the range ratio is set by matching. S sits at the
+sum end, where both of its terminals stay at 0.3 V, so its on-resistance
+is a fixed series term that R1's length absorbs at typical and that
+lowers the ratio by about 0.1 %.
+
+The rows of the narrow range are our own, in ``signoff/nantrode.toml``,
+and their figures at each corner are in the results table above
+(``narrow_*``, ``range_*``, ``overrange_potential`` and ``model_narrow``).
+The worst figures on the extracted core are a transimpedance of
+399.6 kOhm at typical, a range ratio of 3.9956 (slow_cold) and 3.969 to
+4.023 at 3 sigma under mismatch, a nonlinearity of 0.011 % FS, noise of
+0.156 nA rms at 1.2235 uA, an A2 margin of 51.9 deg (fast_hot) and a
+potential error of -4.2 mV with 4.895 uA in the narrow range, where out
+sits at the rail and the copy is lost but A1 still holds the cell.
+
+A range change moves out by 0.3 V at 1 uA. The range-change bench switches
+high_gain with 1 ns edges, wide to narrow and back, and out settles to
+0.5 % of full scale within 6.4 us at slow_cold and faster elsewhere. When
+S closes, sum jumps by up to 0.30 V as C1 shares its charge with the sum
+node, and out goes at most 5 mV past its new value. The potential error
+does not move by more than 0.1 mV, because A1 and the sink do not depend
+on sum. The plot and the record come from ``make range_change`` on the
+extracted core.
+
+.. image:: plots/range_change.png
+
+.. include:: ../records/range_change.rst
    :start-line: 5
 
 Sizing
@@ -155,6 +213,22 @@ why. Each figure reproduces the width written in the netlist within the
 kit's 0.005 um grid, which ``make size`` and the own tests check.
 
 .. include:: ../records/sizing.rst
+
+The range switch S (xswitch) is sized for its on-resistance at slow_cold,
+which the tia_amp configuration measures on the extracted block with
+4.895 uA through it (``switch_on_resistance``, at most 400 Ohm), and the
+rhigh halves for the range ratio's mismatch, which the narrow bench
+measures over 30 seeds at typical on the extracted core
+(``range_ratio_mismatch``).
+
+==========================================  =========  =========  =========
+Figure                                      typical    slow_cold  fast_hot
+==========================================  =========  =========  =========
+S on-resistance (Ohm)                       94.9       179.8      72.3
+Range ratio, no mismatch                    3.9969     3.9956     3.9967
+Range ratio under mismatch, mean            3.9957
+Range ratio under mismatch, sigma (%)       0.23
+==========================================  =========  =========  =========
 
 Layout
 ------
@@ -185,10 +259,12 @@ estimated wire loads between the blocks.
        centroid with dummies, Rl folded with dummy strips
      - setpoint - re with the replica diode at both ends of the range
    * - tia_amp
-     - 165.6 x 120.5
-     - 14.8
-     - input pair and folding sinks interdigitated with dummies
-     - sum held at vref_tia
+     - 202.8 x 122.9
+     - 14.7
+     - input pair and folding sinks interdigitated with dummies, R1 and
+       R2 as eight equal halves in one row (B B B A A B B B) on one
+       centroid with dummy strips
+     - sum held at vref_tia in both ranges, S's on-resistance
    * - bias
      - 144.1 x 38.4
      - 12.0
@@ -231,7 +307,7 @@ the output. A bench switch across the cell moves Rct between 9.9 MOhm and
 overshoots by 13 to 17 % while A1 recharges the double layer, and settles
 to 0.5 % of full scale within about 50 us. Downward there is no undershoot
 worth the name, and out settles within 98 to 168 us. The potential error
-stays within 5 mV during either step. The highest out is 1.054 V at
+stays within 5 mV during either step. The highest out is 1.055 V at
 slow_cold, 25 mV under the 1.08 V supply, and out follows the current
 there within its 1 to 2 us lag, so A2 does not clip. The figures come from
 ``make step`` on the extracted core.
@@ -245,14 +321,17 @@ Crossings and mismatch
 ----------------------
 
 Each block's shortest bench (transfer for the mirror and bias, a1_loop for
-A1, a2_loop for A2, startup, and compliance) ran once at 13 crossings of
-the specification's ranges: slow and cold with both supplies and both
-passive corners, fast and hot at 1.08 V with both passive corners, fast and
-cold, slow and hot at 1.2 and 1.08 V, and sf and fs at both temperature
-ends (``make crossings``, every block extracted). Every binding row held
-in all 65 runs. The lowest margins were 54.1 deg for A2 (ff, 70 C, 1.08 V,
-bcs) and 60.7 deg for A1 (ss, 0 C, 1.32 V, wcs), and the largest potential
-error 4.9 mV. With ce forced to 0.25 V the copy error reaches 0.27 % at
+A1, a2_loop for A2, startup, and compliance) and the narrow range's three
+benches (narrow, a2_loop_narrow and range_change) ran once at 13
+crossings of the specification's ranges: slow and cold with both supplies
+and both passive corners, fast and hot at 1.08 V with both passive
+corners, fast and cold, slow and hot at 1.2 and 1.08 V, and sf and fs at
+both temperature ends (``make crossings``, every block extracted). Every
+binding row held in all 104 runs. The lowest margins were 52.1 deg for A2
+and 50.8 deg for A2 in the narrow range, both at ff, 70 C, 1.08 V, bcs,
+and 60.7 deg for A1 (ss, 0 C, 1.32 V, wcs). The largest potential error
+was 4.9 mV, the range ratio stayed within 3.992 to 3.999, and the longest
+range change took 6.4 us (ss, 0 C, 1.32 V, wcs). With ce forced to 0.25 V the copy error reaches 0.27 % at
 ss and 70 C, where the stack needs 0.34 V, against 0.060 % at slow_cold. That is far inside the 2 % of the
 compliance row, which the specification states at slow_cold.
 

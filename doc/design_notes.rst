@@ -369,6 +369,71 @@ The bias block's row (``unit_error``) holds the copy with equal drain
 voltages to 2 %, so that a drawing fault shows, and the bench logs the
 figure into the diodes beside it.
 
+Narrow-range margin and C2
+--------------------------
+
+In the narrow range the sum node sees R1 + R2 = 400 kOhm, so its pole with
+the sum node's capacitance falls four times lower than in the wide range.
+With equal time constants (C2 = C1 / 3, a 14.5 um square) the narrow-range
+A2 margin was 46.8 deg at fast_hot, and with C2 left out 45.3 deg
+(a2_loop_narrow bench, schematic). C2 is sized from the loop instead:
+3 pF (44.3 um square) gives 55.6 deg on the schematic and 51.9 deg on the
+extracted block, where R2's six strips add their wiring to sum. A larger C2
+buys little (4.6 pF gives 57.2 deg on the schematic). With C2 left out of
+the drawn block the margin falls to 40.9 deg at fast_hot (planted fault
+``narrow_c2_missing``, patched copy, extracted core).
+
+S's gate current in the wide range
+----------------------------------
+
+The first full run with the narrow range in place read the copy error at
+60.6 nA and fast_hot as 1.08 %, against 0.19 % before. S is on in the wide
+range with its gate at vdd and both of its terminals at 0.3 V, and at
+1.02 V across its 12 um by 0.13 um gate PSP gives 0.80 nA of gate
+tunnelling current at fast_hot (0.071 nA at typical, 0.006 nA at
+slow_cold, one device in a trial deck). All of it lands on sum, and A2
+returns it through R1, so out reads 0.8 nA less than the copy. It is an
+offset, not a gain or linearity error, and it matters only near 60.6 nA.
+The plan's review counted S's leakage when off (about 6 pA) but not its
+gate current when on. S's on-resistance and its gate current both scale
+with its gate area at minimum length, so a narrower S trades one for the
+other: by this estimate a quarter of the width would bring the copy error
+under the 0.5 % stretch row but raise the on-resistance to about 720 Ohm at slow_cold.
+We kept S at the plan's 180 Ohm. The binding copy_error_low row holds at
+1.08 % against 2 %, and the copy_error_low_stretch row, met before, is now
+missed at fast_hot.
+
+Range switch in the decks
+-------------------------
+
+The first narrow-range deck read 99.9 kOhm for the narrow range:
+``alter vhigh_gain dc = ...`` was undone by the ``reset`` that each new
+Rct needs. The range is now a deck parameter (``high_gain_v``) set with
+``alterparam``, which outlasts ``reset``. In the range-change deck the
+settled out of each range, taken from two operating points, was gone once
+the transient made a new plot, so the values are carried in string
+variables. Adding high_gain to the top moved fb from pin 9 to pin 10 of
+``nantrode_core``, so the copy probe reads ``I(xdut:10)`` now.
+
+The own tests of the two new measures found two faults in them. The range
+ratio's guard on the spread of the wide currents let rounding noise
+through when all currents are equal, and printed a ratio of noise over
+noise, so the guard is now the span of the currents. The range-change
+measure went on as if out had settled when its window ended at the run's
+last point, because the failed ``meas`` left the old value of its vector,
+so the vector is cleared before the ``meas``.
+
+Parallel drawings
+-----------------
+
+With three planted faults each redrawing a block, two fault builds failed
+at once with "No such file or directory: '/tmp/via_stack_code_pre.py'".
+The kit's PCell library writes and deletes fixed file names in the
+system's temp folder while it loads, so two KLayout drawings that start
+together race. ``layout/kit.py`` now gives each process a temp folder of
+its own. The four GDS are byte for byte the same as before, and
+``make -j4 -B layout`` draws them side by side.
+
 Main job on a fresh clone
 -------------------------
 

@@ -22,7 +22,10 @@ to 0.53 ms at slow_cold, fast_hot and both hot low-supply crossings with no
 state of the gate high and vcas low, and the A1 margin stays at 66 deg or
 more. Rows 24 and 25 come from a review of the landed design with the mirror
 and A2 drawn, which ran the README's commands on a fresh clone and asked for
-the output's step response.
+the output's step response. Rows 26 to 29 come from a review of the plan for the
+whole core drawn, the narrow range and the assembled macro, by a reviewer
+who had no part in it, by hand calculation and no simulation. Row 30 came
+from the first full run with the narrow range in place.
 
 .. list-table::
    :header-rows: 1
@@ -262,3 +265,59 @@ the output's step response.
        slow_cold curve is a datasheet plot. out stays under the supply at
        every corner, so no change to the design.
      - ``make step`` (records/step.rst)
+   * - 26
+     - Narrow-range A2 margin at fast_hot. With R1 C1 = R2 C2 the feedback
+       network is 400 kOhm in parallel with C1 / 4, so against the sum
+       node its pole falls from 1.7 to 0.8 MHz while the zero stays at
+       2.6 MHz, which costs 14 to 20 deg at the 376 kHz crossover and
+       leaves 43 to 46.5 deg.
+     - blocks
+     - C2 is sized from the narrow-range loop at fast_hot: 3 pF across R2.
+       The margin is 51.9 deg at fast_hot on the extracted core, against
+       46.8 deg with equal time constants and 45.3 deg with no C2 on the
+       schematic.
+     - a2_loop_narrow (narrow_phase_margin) at every corner, ``make
+       crossings``, planted fault ``narrow_c2_missing``
+   * - 27
+     - Range ratio under mismatch. rhigh mismatches by 5 % / sqrt(W L), so
+       1 um by 67.5 um units would move the ratio by 1.65 % at 3 sigma
+       against the 0.5 % of the ratio row, and a row at the corners alone
+       cannot see it.
+     - blocks
+     - R1 and R2 are eight equal 2 um by 70.5 um rhigh halves in one row
+       (B B B A A B B B with dummy strips), and a mismatch row holds the
+       ratio to 3.96 to 4.04 at 3 sigma over 30 seeds. It reads 3.969 to
+       4.023 on the extracted core.
+     - narrow bench, range_ratio and range_ratio_mismatch
+   * - 28
+     - The macro's row could not run: the transfer bench reads the copy at
+       fb of ``nantrode_core``, which the macro ties to out, and a DC row
+       cannot see the extracted wires.
+     - blocks
+     - The macro's deck will read out and the working-electrode current
+       only, and a command bench will hold each inter-block net's
+       extracted capacitance under its estimate in ``nantrode_core``.
+     - not built yet: the assembled macro has no layout or configuration
+   * - 29
+     - The plan's range-change time constants were 1000 times too long
+       (0.55 ms for 100 kOhm and 1 pF), so a 1 ms limit could catch
+       nothing, and the switch's charge kicks out by tens of mV rather
+       than a few.
+     - minor
+     - The range change must bring out within 0.5 % of full scale in
+       20 us, with the peak excursions of sum and out printed. It settles
+       in 1.9 to 6.4 us, sum moves by up to 0.30 V when S closes, and out
+       goes at most 5.0 mV past its span (extracted core).
+     - range_change at every corner with a 1 ns edge on high_gain,
+       ``make range_change``, ``make crossings``
+   * - 30
+     - S's gate current when on. At fast_hot S passes 0.80 nA of gate
+       tunnelling current into sum with its gate at 1.32 V, and A2 returns
+       it through R1, so the copy error at 60.6 nA rose from 0.19 % to
+       1.08 %.
+     - costs margin
+     - None at the plan's on-resistance: a narrower S trades gate current
+       for on-resistance one for one. The copy_error_low row holds at
+       1.08 % against 2 %, and its 0.5 % stretch row is missed at
+       fast_hot.
+     - transfer, copy_error_low and copy_error_low_stretch

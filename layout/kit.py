@@ -1,10 +1,19 @@
 # IHP SG13G2 PCells, drawing functions and block bookkeeping shared by the block scripts
 
+import atexit
 import math
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
+
+# The kit's PCell library writes and deletes fixed file names in the temp
+# folder while it loads, so two drawings at once race. Each process gets a
+# folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 _PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [_PYTHON, os.path.join(_PYTHON, "pycell4klayout-api", "source", "python")]

@@ -1,4 +1,4 @@
-# tia_amp layout: A2 with interdigitated input pair and folding sinks, Rf, Cf and Miller capacitor
+# tia_amp layout: A2 with interdigitated input pair and folding sinks, the switched R1/R2 feedback and Miller capacitor
 # Usage: tia_amp.py OUT.gds
 
 import sys
@@ -22,7 +22,22 @@ LONG_GAP = 1.2
 # Metal2 runs that join the inner nodes of a stack's two rows, placed from each inner strip
 JOIN_OFFSETS = {"out": 0.0, "fold_sum": -1.0, "fold_ref": 1.0}
 
-STRAP_ORDER = ["sum", "vref_tia", "fb", "vss", "stage", "out", "mirror", "fold_sum", "fold_ref",
+# feedback: R1 and R2 in equal rhigh halves, one row between two dummies, and
+# the capacitors across them
+STRIP_W = 2.0
+R1_L = 70.41
+R2_L = 70.475
+STRIP_PITCH = 3.5
+HALVES = "BBBAABBB"     # A an R1 half, B an R2 half, so that R1 and R2 share one centroid
+C1_SIDE = 25.6
+C2_SIDE = 44.3
+CC_SIDE = 48.3
+# Metal4 runs over the row's top tie, up from its top edge
+FB_RISE = 1.0
+TAP_RISE = 3.8
+SUM_RISE = 6.6
+
+STRAP_ORDER = ["sum", "vref_tia", "fb", "vss", "high_gain", "stage", "out", "mirror", "fold_sum", "fold_ref",
                "tail", "nbias", "ncascode", "ib", "vdd"]
 WIDE_STRAPS = {"vss": 1.6, "vdd": 1.6}
 
@@ -189,44 +204,38 @@ def main(path):
         block.to_strap("vdd", yt + TIE / 2, "Metal1", x_from=device_x + WELL_MARGIN, half=0.2)
 
     passives(block, sum_y)
-    block.finish(path, ["sum", "vref_tia", "out", "fb", "ib", "vdd", "vss"])
+    block.finish(path, ["sum", "vref_tia", "out", "fb", "ib", "high_gain", "vdd", "vss"])
 
 
 def passives(block, sum_y):
-    """Rf with dummy strips, the two halves of the zero resistor, Cf and the Miller capacitor."""
-    rf_l = 67.54
-    x_right = block.strap_x[STRAP_ORDER[0]][0] - 3.0
-    rf = block.device("rhigh", w="1u", l=kit.um(rf_l), b=0)
-    zero = block.device("rppd", w="0.5u", l="70u", b=0)
+    """The feedback row with S and its inverter, C1, C2, the zero resistor and the Miller capacitor."""
+    # the sum run is level with the input pair's gate track, the row below it
+    row_l = max(R1_L, R2_L)
+    res_y0 = kit.snap(sum_y - SUM_RISE - 3.0 - row_l)
+    tie_top = res_y0 + row_l + 3.0
+    fb_y, tap_y = tie_top + FB_RISE, tie_top + TAP_RISE
 
-    # resistor column, Rf in the middle of its dummies, sum end level with the input pair's gate track
-    res_y0 = kit.snap(sum_y - rf_l - 0.9)
-    rf_x = x_right - 3.0
-    for k, xr in enumerate((rf_x - 2.5, rf_x, rf_x + 2.5)):
-        kit.place(block.top, rf, xr, res_y0)
-        if k != 1:
-            # dummy strip: both heads to the vss tie rows
-            block.rect("Metal1", xr + 0.02, res_y0 - 2.2, xr + 0.98, res_y0 - 0.15)
-            block.rect("Metal1", xr + 0.02, res_y0 + rf_l + 0.15, xr + 0.98, res_y0 + rf_l + 2.2)
-    tie_x0, tie_x1 = rf_x - 3.5, rf_x + 4.0
-    block.tie(tie_x0, res_y0 - 3.0, tie_x1, res_y0 - 2.2, "p")
-    block.tie(tie_x0, res_y0 + rf_l + 2.2, tie_x1, res_y0 + rf_l + 3.0, "p")
-    block.to_strap("vss", res_y0 - 2.6, "Metal1", x_from=tie_x0, half=0.2)
-    block.to_strap("vss", res_y0 + rf_l + 2.6, "Metal1", x_from=tie_x0, half=0.2)
+    # from the channel leftwards: S, then C2 over the row, then the zero resistor, then C1 over Cc
+    switch_x = block.strap_x[STRAP_ORDER[0]][0] - 4.5
+    c2_right = switch_x - 5.5
+    row_x = c2_right + 0.2 - (len(HALVES) + 1) * STRIP_PITCH - STRIP_W
+    risers = feedback_row(block, row_x, res_y0, tie_x1=switch_x + 3.0)
+    for net, y in (("fb", fb_y), ("tap", tap_y), ("sum", sum_y)):
+        riser(block, risers[net], res_y0 + row_l + 0.45, y)
+    tap_end = range_switch(block, switch_x, tie_top, tap_y, sum_y)
 
-    # Rf heads: sum at the top, fb at the bottom
-    top_head = res_y0 + rf_l + 0.9
-    bottom_head = res_y0 - 0.9
-    block.rect("Metal1", rf_x + 0.02, res_y0 + rf_l + 0.15, rf_x + 0.98, top_head + 0.35)
-    block.stack(rf_x + 0.02, top_head - 0.35, rf_x + 0.98, top_head + 0.35, "Metal1", "Metal4")
-    block.to_strap("sum", top_head, "Metal4", x_from=rf_x + 0.5, half=0.35)
-    block.rect("Metal1", rf_x + 0.02, bottom_head - 0.35, rf_x + 0.98, res_y0 - 0.15)
-    block.stack(rf_x + 0.02, bottom_head - 0.35, rf_x + 0.98, bottom_head + 0.35, "Metal1", "Metal4")
-    block.to_strap("fb", bottom_head, "Metal4", x_from=rf_x + 0.5, half=0.35)
+    # sum run from R2's end past S to the strap
+    block.to_strap("sum", sum_y, "Metal4", x_from=risers["sum"] - 0.3, half=0.35)
+
+    # C2 over the row's top, its plates on the sum and tap runs
+    c2 = block.device("cmim", w=kit.um(C2_SIDE), l=kit.um(C2_SIDE))
+    kit.place(block.top, c2, c2_right - C2_SIDE, tie_top - 1.4)
+    cap_plates(block, c2_right, top_y=sum_y, bottom_y=tap_y, top_to=risers["sum"], bottom_to=tap_end)
 
     # zero resistor in two series halves, joined at the top
-    zero_y0 = res_y0 + rf_l - 70.0
-    za, zb = rf_x - 8.0, rf_x - 5.5
+    zero = block.device("rppd", w="0.5u", l="70u", b=0)
+    zero_y0 = res_y0 + row_l - 70.0
+    za, zb = row_x - 5.5, row_x - 3.0
     for xz in (za, zb):
         kit.place(block.top, zero, xz, zero_y0)
     block.rect("Metal1", za + 0.02, zero_y0 + 70.13, zb + 0.48, zero_y0 + 70.43)
@@ -236,19 +245,145 @@ def passives(block, sum_y):
         block.stack(xz - 0.1, zero_head - 0.35, xz + 0.6, zero_head + 0.35, "Metal1", "Metal4")
     block.to_strap("stage", zero_head, "Metal4", x_from=zb + 0.25, half=0.35)
 
-    # capacitors, top plate on TopMetal1 brought out to the right
-    cf_side, cc_side = 25.6, 48.3
-    cap_x1 = za - 6.0
-    cf = block.device("cmim", w=kit.um(cf_side), l=kit.um(cf_side))
-    cc = block.device("cmim", w=kit.um(cc_side), l=kit.um(cc_side))
-    cf_y0 = top_head + 2.0 - cf_side
-    cc_y0 = cf_y0 - 4.0 - cc_side
-    cf_x0 = cap_x1 - cf_side - 5.0
-    cc_x0 = cap_x1 - cc_side - 5.0
-    kit.place(block.top, cf, cf_x0, cf_y0)
-    kit.place(block.top, cc, cc_x0, cc_y0)
-    cap_plates(block, cf_x0 + cf_side, top_y=top_head, bottom_y=cf_y0 + 3.0, top_to="sum", bottom_to="fb")
-    cap_plates(block, cc_x0 + cc_side, top_y=zero_head, bottom_y=cc_y0 + 10.0, top_to=za + 0.25, bottom_to="out")
+    # C1 on the tap and fb runs, Cc below it with out's run under the whole row
+    # The column keeps 1.64 um of TopMetal1 space between C1's tab and C2's top plate.
+    cap_right = min(za - 11.0, c2_right - C2_SIDE - 6.5)
+    c1 = block.device("cmim", w=kit.um(C1_SIDE), l=kit.um(C1_SIDE))
+    cc = block.device("cmim", w=kit.um(CC_SIDE), l=kit.um(CC_SIDE))
+    out_y = zero_head - 2.8
+    kit.place(block.top, c1, cap_right - C1_SIDE, tap_y + 1.8 - C1_SIDE)
+    kit.place(block.top, cc, cap_right - CC_SIDE, out_y - 1.5)
+    cap_plates(block, cap_right, top_y=tap_y, bottom_y=fb_y, top_to=tap_end, bottom_to="fb")
+    cap_plates(block, cap_right, top_y=zero_head, bottom_y=out_y, top_to=za + 0.25, bottom_to="out")
+
+
+def feedback_row(block, x0, y0, tie_x1):
+    """R1's and R2's halves in one row between two dummies, joined in the netlist's order.
+
+    Strips count from 0 (the left dummy). R1 runs from fb on top of strip 5, down 5 and up 4
+    to tap. R2 runs from tap on top of 3 through 2 and 1, hops on Metal2 under the row to 6,
+    and goes through 7 and 8 to sum on top of 8. The top tie reaches right to tie_x1 to
+    serve S as well. Returns the x of the fb, tap and sum risers.
+    """
+    lengths = {"A": R1_L, "B": R2_L}
+    cells = {kind: block.device("rhigh", w=kit.um(STRIP_W), l=kit.um(length), b=0)
+             for kind, length in lengths.items()}
+    kinds = "B" + HALVES + "B"
+    xs = [x0 + k * STRIP_PITCH for k in range(len(kinds))]
+    ends = [y0 + lengths[kind] for kind in kinds]
+    row_top = max(ends)
+    for x, kind in zip(xs, kinds):
+        kit.place(block.top, cells[kind], x, y0)
+
+    # substrate ties above, below and on the left, the dummies' heads on them
+    # The bottom tie reaches vss through the left side, because a run of its own
+    # would land on the strap beside the ring's bottom run and clash with its vias.
+    tie_x0 = x0 - 1.8
+    block.tie(tie_x0, y0 - 3.0, xs[-1] + STRIP_W + 1.0, y0 - 2.2, "p")
+    block.tie(tie_x0, row_top + 2.2, tie_x1, row_top + 3.0, "p")
+    block.ring_side(tie_x0, y0 - 2.2, tie_x0 + TIE, row_top + 2.2)
+    block.to_strap("vss", row_top + 2.6, "Metal1", x_from=tie_x0, half=0.2)
+    for k in (0, -1):
+        block.rect("Metal1", xs[k] + 0.02, y0 - 2.2, xs[k] + STRIP_W - 0.02, y0 - 0.15)
+        block.rect("Metal1", xs[k] + 0.02, ends[k] + 0.15, xs[k] + STRIP_W - 0.02, row_top + 2.2)
+
+    # series links between neighbours' heads
+    for a, b in ((1, 2), (3, 4), (6, 7)):
+        block.rect("Metal1", xs[a] + 0.02, min(ends[a], ends[b]) + 0.15, xs[b] + STRIP_W - 0.02,
+                   max(ends[a], ends[b]) + 0.41)
+    for a, b in ((2, 3), (4, 5), (7, 8)):
+        block.rect("Metal1", xs[a] + 0.02, y0 - 0.41, xs[b] + STRIP_W - 0.02, y0 - 0.15)
+
+    # hop from 1 to 6
+    for k in (1, 6):
+        block.rect("Metal1", xs[k] + 0.02, y0 - 0.9, xs[k] + STRIP_W - 0.02, y0 - 0.15)
+        block.stack(xs[k] + 0.7, y0 - 0.9, xs[k] + 1.3, y0 - 0.5, "Metal1", "Metal2")
+    block.rect("Metal2", xs[1] + 0.7, y0 - 0.9, xs[6] + 1.3, y0 - 0.5)
+
+    # pads over the heads that leave the row, tap's in the gap between 3 and 4
+    risers = {"fb": xs[5] + STRIP_W / 2, "tap": xs[3] + (STRIP_W + STRIP_PITCH) / 2, "sum": xs[8] + STRIP_W / 2}
+    for net, k in (("fb", 5), ("tap", 3), ("sum", 8)):
+        x = risers[net]
+        block.rect("Metal1", x - 0.3, min(ends) + 0.15, x + 0.3, row_top + 0.9)
+    return risers
+
+
+def riser(block, x, y0, y1):
+    """Metal2 from a head's pad at y0 up to the Metal4 run at y1."""
+    block.stack(x - 0.3, y0, x + 0.3, y0 + 0.45, "Metal1", "Metal2")
+    block.rect("Metal2", x - 0.3, y0, x + 0.3, y1 + 0.35)
+    block.stack(x - 0.3, y1 - 0.35, x + 0.3, y1 + 0.35, "Metal2", "Metal4")
+
+
+def range_switch(block, x, y, tap_y, sum_y):
+    """S just above the top tie at y, and above S the inverter that drives its gate.
+
+    S has tap on its outer strips and sum on the middle one, each dropped from its run.
+    The gate pads are drawn here rather than by kit.row, whose bar is only as wide as the
+    fingers and holds no contact at L = 0.13 um. Returns the x where the tap run ends.
+    """
+    switch = block.device("nmos", w=kit.um(12), l=kit.um(0.13), ng=2)
+    shape = kit.mos_geometry(switch)
+    ox, oy = kit.snap(x - shape["x0"]), kit.snap(y + 1.0 - shape["y0"])
+    kit.place(block.top, switch, ox, oy)
+    top = oy + shape["y1"]
+    block.n_plus.append((x, oy + shape["y0"], ox + shape["x1"], top))
+    left, middle, right = (ox + strip for strip in shape["strips"])
+    for xs in (left, right):
+        block.stack(xs - 0.145, tap_y - 0.3, xs + 0.145, tap_y + 0.3, "Metal1", "Metal4")
+    block.stack(middle - 0.145, sum_y - 0.3, middle + 0.145, sum_y + 0.3, "Metal1", "Metal4")
+
+    # gate bar
+    bar0, bar1 = top + kit.BAR_GAP, top + kit.BAR_GAP + kit.BAR
+    for f0, f1, _ in shape["fingers"]:
+        block.rect("GatPoly", ox + f0, top, ox + f1, bar1)
+    g0, g1 = ox + shape["fingers"][0][0], ox + shape["fingers"][-1][1]
+    block.rect("GatPoly", g0, bar0, g1, bar1)
+    block.contacts(g0, bar0, g1, bar1)
+
+    # inverter: nMOS over the bar, pMOS over it in its own well, one gate finger through both
+    inv_x = x + 1.0
+    n_cell = block.device("nmos", w=kit.um(0.5), l=kit.um(0.13), ng=1)
+    p_cell = block.device("pmos", w=kit.um(1), l=kit.um(0.13), ng=1)
+    n_shape, p_shape = kit.mos_geometry(n_cell), kit.mos_geometry(p_cell)
+    nx, ny = kit.snap(inv_x - n_shape["x0"]), kit.snap(bar1 + 0.7 - n_shape["y0"])
+    kit.place(block.top, n_cell, nx, ny)
+    n_top = ny + n_shape["y1"]
+    block.n_plus.append((inv_x, ny + n_shape["y0"], nx + n_shape["x1"], n_top))
+    px, py = kit.snap(inv_x - p_shape["x0"]), kit.snap(n_top + 0.7 - p_shape["y0"])
+    kit.place(block.top, p_cell, px, py)
+    p_bottom, p_top = py + p_shape["y0"], py + p_shape["y1"]
+    f0, f1, _ = n_shape["fingers"][0]
+    block.rect("GatPoly", nx + f0, n_top, nx + f1, p_bottom)
+
+    # wide: both drains down to S's bar
+    wide_x = nx + n_shape["strips"][0]
+    block.rect("Metal1", g0, bar0, wide_x + 0.08, bar1)
+    block.rect("Metal1", wide_x - 0.08, bar0, wide_x + 0.08, p_bottom + 0.1)
+
+    # sources: vss down to the top tie, vdd up to the n-tie
+    vss_x = nx + n_shape["strips"][1]
+    block.rect("Metal1", vss_x - 0.08, y - 0.1, vss_x + 0.08, ny + n_shape["y0"] + 0.1)
+    pad_y = p_top + 0.2
+    n_tie_y = pad_y + 0.8
+    vdd_x = px + p_shape["strips"][1]
+    block.rect("Metal1", vdd_x - 0.08, p_top - 0.1, vdd_x + 0.08, n_tie_y + 0.1)
+
+    # high_gain: poly pad over the pMOS, left of its finger, then a stack left of S
+    pf0, pf1, _ = p_shape["fingers"][0]
+    block.rect("GatPoly", px + pf0, p_top, px + pf1, pad_y + 0.3)
+    block.rect("GatPoly", inv_x + 0.05, pad_y, px + pf1, pad_y + 0.3)
+    block.contacts(inv_x + 0.05, pad_y, inv_x + 0.35, pad_y + 0.3)
+    block.rect("Metal1", x - 0.8, pad_y + 0.02, inv_x + 0.35, pad_y + 0.28)
+    block.stack(x - 0.8, pad_y - 0.15, x - 0.2, pad_y + 0.45, "Metal1", "Metal4")
+    block.to_strap("high_gain", pad_y + 0.15, "Metal4", x_from=x - 0.8, half=0.3)
+
+    # n-tie and well
+    block.tie(inv_x - 0.3, n_tie_y, inv_x + 1.5, n_tie_y + TIE, "n")
+    block.stack(inv_x + 0.9, n_tie_y + 0.1, inv_x + 1.5, n_tie_y + TIE - 0.1, "Metal1", "Metal4")
+    block.to_strap("vdd", n_tie_y + TIE / 2, "Metal4", x_from=inv_x + 0.9, half=0.3)
+    block.rect("NWell", inv_x - 0.6, n_top + 0.35, inv_x + 1.8, n_tie_y + TIE + 0.3)
+    return right + 0.145
 
 
 def cap_plates(block, right, top_y, bottom_y, top_to, bottom_to):

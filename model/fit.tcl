@@ -9,6 +9,8 @@ namespace eval fit {
         COPY_OFFSET_A copy_offset_na 1e9
         TRANSIMPEDANCE_OHM transimpedance_kohm 1e-3
         A2_OFFSET_V a2_offset_mv 1e3
+        TRANSIMPEDANCE_NARROW_OHM transimpedance_narrow_kohm 1e-3
+        A2_OFFSET_NARROW_V a2_offset_narrow_mv 1e3
         POTENTIAL_OFFSET_V potential_offset_mv 1e3
         POTENTIAL_SLOPE_OHM potential_slope_kohm 1e-3
     }
@@ -87,11 +89,24 @@ proc fit::line {xs ys} {
     return [dict create slope $slope intercept [expr {$mean_y - $slope * $mean_x}]]
 }
 
-# Model parameters, named as in model/nantrode.sv, from three block runs:
+# Transimpedance and offset of A2 from its rows of copy current, out and vref_tia
+proc fit::a2_range {name rows} {
+    if {[catch {line [column $rows 0] [column $rows 1]} transimpedance]} {
+        error "$name: $transimpedance"
+    }
+    if {[dict get $transimpedance slope] <= 0} {
+        error "$name: out does not rise with the copy current"
+    }
+    set references [column $rows 2]
+    set reference [expr {[tcl::mathop::+ {*}$references] / [llength $references]}]
+    return [list [dict get $transimpedance slope] [expr {[dict get $transimpedance intercept] - $reference}]]
+}
+
+# Model parameters, named as in model/nantrode.sv, from four block runs:
 #   mirror: sensed and copied current of sense_mirror with the bias block
-#   a2: copy current, out and vref_tia of A2 alone
+#   a2, a2_narrow: copy current, out and vref_tia of A2 alone in each range
 #   a1: sensor current and potential error of A1 with its sink
-proc fit::parameters {mirror a2 a1} {
+proc fit::parameters {mirror a2 a2_narrow a1} {
     set sensed [column $mirror 0]
     if {[tcl::mathfunc::min {*}$sensed] <= 0} {
         error "mirror: a sensed current is not positive"
@@ -101,13 +116,12 @@ proc fit::parameters {mirror a2 a1} {
         error "mirror: the copy does not rise with the sensed current"
     }
 
-    set copied [column $a2 0]
-    set transimpedance [line $copied [column $a2 1]]
-    if {[dict get $transimpedance slope] <= 0} {
-        error "A2: out does not rise with the copy current"
+    lassign [a2_range A2 $a2] transimpedance offset
+    lassign [a2_range "A2 narrow" $a2_narrow] narrow_transimpedance narrow_offset
+    if {$narrow_transimpedance <= $transimpedance} {
+        error [format "A2 narrow: %.4g kOhm, not above the wide range's %.4g kOhm" \
+            [expr {$narrow_transimpedance / 1e3}] [expr {$transimpedance / 1e3}]]
     }
-    set references [column $a2 2]
-    set reference [expr {[tcl::mathop::+ {*}$references] / [llength $references]}]
 
     set sensor [column $a1 0]
     if {[tcl::mathfunc::min {*}$sensor] <= 0} {
@@ -118,8 +132,10 @@ proc fit::parameters {mirror a2 a1} {
     return [dict create \
         COPY_GAIN [dict get $copy slope] \
         COPY_OFFSET_A [dict get $copy intercept] \
-        TRANSIMPEDANCE_OHM [dict get $transimpedance slope] \
-        A2_OFFSET_V [expr {[dict get $transimpedance intercept] - $reference}] \
+        TRANSIMPEDANCE_OHM $transimpedance \
+        A2_OFFSET_V $offset \
+        TRANSIMPEDANCE_NARROW_OHM $narrow_transimpedance \
+        A2_OFFSET_NARROW_V $narrow_offset \
         POTENTIAL_OFFSET_V [dict get $potential intercept] \
         POTENTIAL_SLOPE_OHM [dict get $potential slope]]
 }

@@ -1,6 +1,6 @@
 // Figures of the model stated from circuit simulations
 package nantrode_stated;
     // input-referred, 0.1 Hz to 1 kHz, from the noise bench at typical
-    // (.noise, sense_mirror and tia_amp extracted, control_amp and bias schematic)
-    localparam real NOISE_A_RMS = 0.2465e-9;
+    // (.noise, every block extracted)
+    localparam real NOISE_A_RMS = 0.2389e-9;
 endpackage

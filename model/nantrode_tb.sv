@@ -1,10 +1,13 @@
-// Runs the model over the currents in +input, one sample a line, and writes
-// each sample's sensor current, copy, out and potential error to +output
+// Runs the model over the currents in +input, one sample a line, in the range
+// of +high_gain (0 wide, the default, or 1 narrow), and writes each sample's
+// sensor current, copy, out and potential error to +output
 module nantrode_tb #(
     parameter real COPY_GAIN = 1.0,
     parameter real COPY_OFFSET_A = 0.0,
     parameter real TRANSIMPEDANCE_OHM = 100.0e3,
     parameter real A2_OFFSET_V = 0.0,
+    parameter real TRANSIMPEDANCE_NARROW_OHM = 400.0e3,
+    parameter real A2_OFFSET_NARROW_V = 0.0,
     parameter real POTENTIAL_OFFSET_V = 0.0,
     parameter real POTENTIAL_SLOPE_OHM = 0.0,
     parameter real NOISE_A_RMS = nantrode_stated::NOISE_A_RMS,
@@ -15,6 +18,7 @@ module nantrode_tb #(
 
     logic clk = 1'b0;
     logic reset = 1'b1;
+    logic high_gain = 1'b0;
     real sensor_a = 0.0;
     real copy_a;
     real out_v;
@@ -25,6 +29,8 @@ module nantrode_tb #(
         .COPY_OFFSET_A(COPY_OFFSET_A),
         .TRANSIMPEDANCE_OHM(TRANSIMPEDANCE_OHM),
         .A2_OFFSET_V(A2_OFFSET_V),
+        .TRANSIMPEDANCE_NARROW_OHM(TRANSIMPEDANCE_NARROW_OHM),
+        .A2_OFFSET_NARROW_V(A2_OFFSET_NARROW_V),
         .POTENTIAL_OFFSET_V(POTENTIAL_OFFSET_V),
         .POTENTIAL_SLOPE_OHM(POTENTIAL_SLOPE_OHM),
         .NOISE_A_RMS(NOISE_A_RMS),
@@ -33,6 +39,7 @@ module nantrode_tb #(
     ) dut (
         .clk(clk),
         .reset(reset),
+        .high_gain(high_gain),
         .sensor_a(sensor_a),
         .vref_tia_v(VREF_TIA_V),
         .copy_a(copy_a),
@@ -42,6 +49,7 @@ module nantrode_tb #(
 
     string input_path;
     string output_path;
+    string range_text;
     int repeat_count = 1;
     int input_file;
     int output_file;
@@ -55,6 +63,10 @@ module nantrode_tb #(
         if (!$value$plusargs("output=%s", output_path)) $fatal(1, "no +output file");
         void'($value$plusargs("repeat=%d", repeat_count));
         if (repeat_count < 1) $fatal(1, "+repeat must be at least 1");
+        if ($value$plusargs("high_gain=%s", range_text)) begin
+            if (range_text == "1") high_gain = 1'b1;
+            else if (range_text != "0") $fatal(1, "+high_gain must be 0 or 1, not %s", range_text);
+        end
 
         input_file = $fopen(input_path, "r");
         if (input_file == 0) $fatal(1, "cannot read %s", input_path);

@@ -37,8 +37,11 @@ proc verilate::build {folder parameters} {
     return $binary
 }
 
-# Runs the model over currents, each held for repeat samples, into output_path
-proc verilate::run {binary currents output_path {repeat 1}} {
+# Runs the model over currents in range (wide or narrow), each held for
+# repeat samples, into output_path
+proc verilate::run {binary currents output_path {repeat 1} {range wide}} {
+    if {$range ni {wide narrow}} {error "model range '$range' is neither wide nor narrow"}
+    set high_gain [expr {$range eq "narrow"}]
     set input_path [file rootname $output_path].in
     set channel [open $input_path w]
     foreach current $currents {
@@ -46,7 +49,7 @@ proc verilate::run {binary currents output_path {repeat 1}} {
     }
     close $channel
     file delete -force $output_path
-    if {[catch {exec $binary +input=$input_path +output=$output_path +repeat=$repeat 2>@1} output]} {
+    if {[catch {exec $binary +input=$input_path +output=$output_path +repeat=$repeat +high_gain=$high_gain 2>@1} output]} {
         error "model run failed: [string range $output 0 2000]"
     }
     if {![file exists $output_path]} {error "model run wrote no $output_path"}

@@ -1,5 +1,5 @@
 * Transimpedance amplifier A2
-.subckt tia_amp sum vref_tia out fb ib vdd vss
+.subckt tia_amp sum vref_tia out fb ib high_gain vdd vss
 
 * bias
 xbias ib ib vdd vdd sg13_lv_pmos w=1u l=4u $ 250 nA unit, gm/ID 12 for matching
@@ -39,7 +39,24 @@ xsinkc sinkc nbias vss vss sg13_lv_nmos w=5.46u l=8.66u ng=2 $ segment
 xzero stage zero vss rppd w=0.5u l=140u $ 71 kOhm, above 1/gm of xdrive
 xcomp zero out cap_cmim w=48.3u l=48.3u $ 3.5 pF, loop unity gain near 0.37 MHz
 
-* feedback, from fb, which the top ties to out
-xrf fb sum vss rhigh w=1u l=67.54u $ 100.0 kOhm at typical with heads
-xcf sum fb cap_cmim w=25.6u l=25.6u $ 1 pF, zero on the Rf pole of sum
+* feedback, from fb, which the top ties to out: R1 then R2, in equal
+* 2 um x 70.5 um rhigh halves (141 um2 each) drawn in one row, so that the
+* range ratio is set by matching
+xr1a fb r1_mid vss rhigh w=2u l=70.41u $ R1 half, 49.95 kOhm, S's 95 Ohm at typical taken off
+xr1b r1_mid tap vss rhigh w=2u l=70.41u $ R1 half
+xr2a tap r2_1 vss rhigh w=2u l=70.475u $ R2 half, 50.00 kOhm at typical with heads
+xr2b r2_1 r2_2 vss rhigh w=2u l=70.475u $ R2 half
+xr2c r2_2 r2_3 vss rhigh w=2u l=70.475u $ R2 half
+xr2d r2_3 r2_4 vss rhigh w=2u l=70.475u $ R2 half
+xr2e r2_4 r2_5 vss rhigh w=2u l=70.475u $ R2 half
+xr2f r2_5 sum vss rhigh w=2u l=70.475u $ R2 half
+xc1 tap fb cap_cmim w=25.6u l=25.6u $ C1, 1 pF, zero on the R1 pole of sum
+xc2 sum tap cap_cmim w=44.3u l=44.3u $ C2, 3 pF, from the narrow-range loop at fast_hot
+
+* range switch at the sum end, where both terminals stay at vref_tia. On,
+* its gate passes 0.8 nA into sum at fast_hot, and narrowing it trades that
+* for on-resistance one for one.
+xswitch tap wide sum vss sg13_lv_nmos w=12u l=0.13u ng=2 $ 180 Ohm on at slow_cold, 95 Ohm at typical
+xinvp wide high_gain vdd vdd sg13_lv_pmos w=1u l=0.13u $ logic inverter, ns edge on S's gate
+xinvn wide high_gain vss vss sg13_lv_nmos w=0.5u l=0.13u $ logic inverter
 .ends tia_amp

@@ -30,10 +30,16 @@ set benches {
     a2_loop  "tia_amp (A2 loop)"
     startup  "bias start-up"
     compliance "sense_mirror and bias, ce at 0.30 and 0.25 V"
+    narrow   "tia_amp, narrow range (transfer and overrange)"
+    a2_loop_narrow "tia_amp, narrow range (A2 loop)"
+    range_change "tia_amp range switch (range change at 1 uA)"
 }
 
 # rows that the specification states at one corner only
-set one_corner {transimpedance quiescent_power model_agreement compliance compliance_saturation}
+set one_corner {
+    transimpedance quiescent_power model_agreement compliance compliance_saturation
+    narrow_transimpedance model_narrow
+}
 
 set lines {}
 lappend lines ".. list-table::"

@@ -4,6 +4,7 @@
 .param rct=122.6k rcnt=20k
 vdd vdd 0 {vdd}
 ibias vdd ibias 250n
+vhigh_gain high_gain 0 0 $ wide range
 .include benches/fixture.spice
 
 * the noise bench's test current across Rct

@@ -1,7 +1,7 @@
 # Design and datasheet records outside CI, committed with the command that
 # made them, failures too
 
-.PHONY: crossings saturation transimpedance sizing_table results nodes plots step
+.PHONY: crossings saturation transimpedance sizing_table results nodes plots step range_change
 
 crossings: $(GDS)
 	tclsh records/crossings.tcl
@@ -28,3 +28,7 @@ plots: $(GDS)
 # step of Rct both ways at three corners, record and slow_cold plot
 step: $(GDS)
 	tclsh records/step.tcl
+
+# range change at 1 uA both ways at three corners, record and slow_cold plot
+range_change: $(GDS)
+	tclsh records/range_change.tcl

@@ -101,3 +101,46 @@ proc records::table {rows} {
     }
     return [join $lines \n]
 }
+
+# One table row for each way of a run's figures, named NAME_WAY, as
+# {corner label value...}. A missing figure reads "missing" and is reported.
+# Returns the rows and the count of missing figures.
+proc records::way_rows {record corner figures ways columns} {
+    set rows {}
+    set missing 0
+    foreach {way label} $ways {
+        set row [list $corner $label]
+        foreach {name heading format} $columns {
+            if {[dict exists $figures ${name}_$way]} {
+                set text [format $format [dict get $figures ${name}_$way]]
+                # a figure that rounds to zero reads without its sign
+                if {[regexp {^[-+]0\.0+$} $text]} {set text [string range $text 1 end]}
+                lappend row $text
+            } else {
+                puts stderr "$record: ${name}_$way missing at $corner"
+                incr missing
+                lappend row "missing"
+            }
+        }
+        lappend rows $row
+    }
+    return [list $rows $missing]
+}
+
+# gnuplot on doc/plots/NAME.gp with the data folder and the netlists' words,
+# into doc/plots/NAME.png. Returns 1 when the plot failed or came out too large.
+proc records::plot {name work netlists} {
+    set blocks [string map [list _ {\_}] $netlists]
+    set settings [join [list "data = '$work'" "out = 'doc/plots'" "blocks = '$blocks'"] "; "]
+    set png doc/plots/$name.png
+    if {[catch {exec gnuplot -e $settings doc/plots/$name.gp 2>@1} message]} {
+        puts stderr $message
+        return 1
+    }
+    if {[file size $png] > 200000} {
+        puts stderr "$name: $png is over 200 kB"
+        return 1
+    }
+    puts "wrote $png"
+    return 0
+}

@@ -5,6 +5,7 @@
 .param closed_before=0 closed_after=1
 vdd vdd 0 {vdd}
 ibias vdd ibias 250n
+vhigh_gain high_gain 0 0 $ wide range
 .include benches/fixture.spice
 
 * bench switch across the cell, outside the IP: 124.14 kOhm in parallel with

@@ -33,22 +33,9 @@ foreach corner $corners {
         set failed 1
     }
     set netlists [records::netlists [dict get $run output]]
-    foreach {way label} $ways {
-        set row [list $corner $label]
-        foreach {name heading format} $columns {
-            if {[dict exists $figures ${name}_$way]} {
-                set text [format $format [dict get $figures ${name}_$way]]
-                # a figure that rounds to zero reads without its sign
-                if {[regexp {^[-+]0\.0+$} $text]} {set text [string range $text 1 end]}
-                lappend row $text
-            } else {
-                puts stderr "step: ${name}_$way missing at $corner"
-                set failed 1
-                lappend row "missing"
-            }
-        }
-        lappend rows $row
-    }
+    lassign [records::way_rows step $corner $figures $ways $columns] corner_rows missing
+    lappend rows {*}$corner_rows
+    if {$missing} {set failed 1}
     if {$corner eq $plot_corner && [regexp {runs in (\S+)} [dict get $run output] -> folder]} {
         foreach way [dict keys $ways] {
             set data [file join $folder step $corner step_$way]
@@ -88,15 +75,5 @@ records::write $out [join $lines \n]
 puts "wrote $out"
 
 # plot of the slow, cold corner
-set blocks [string map [list _ {\_}] $netlists]
-set settings [join [list "data = '$work'" "out = 'doc/plots'" "blocks = '$blocks'"] "; "]
-if {[catch {exec gnuplot -e $settings doc/plots/step.gp 2>@1} message]} {
-    puts stderr $message
-    set failed 1
-} elseif {[file size doc/plots/step.png] > 200000} {
-    puts stderr "step: doc/plots/step.png is over 200 kB"
-    set failed 1
-} else {
-    puts "wrote doc/plots/step.png"
-}
+if {[records::plot step $work $netlists]} {set failed 1}
 exit $failed

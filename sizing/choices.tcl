@@ -101,3 +101,8 @@ device xtopref  pmos -block tia_amp -l 8 -i 250e-9 -vds 0.4 -of xtopsum -ratio 1
 # tia_amp output stage, at out = 0.95 V and 5.4 uA
 device xdrive pmos -block tia_amp -l 1 -i 5.4e-6 -vds 0.12 -corner slow_cold -jd 9e-8 ;# weak inversion, low Vdsat
 device xsink  nmos -block tia_amp -l 8.66 -stack 3 -i 500e-9 -vds 0.3 -of xfoldsum -ratio 1 ;# class-A load, 1:1
+
+# tia_amp range switch and its driver
+device xswitch nmos -block tia_amp -l 0.13 -i 3.1314e-4 -vds 0.05 -corner slow_cold -vgs 0.78 ;# 160 Ohm at 50 mV before body effect
+device xinvp   pmos -block tia_amp -l 0.13 -i 12e-6 -vds 0.6 -w 1 ;# ns edge into S's gate
+device xinvn   nmos -block tia_amp -l 0.13 -i 12e-6 -vds 0.6 -w 0.5 ;# ns edge into S's gate

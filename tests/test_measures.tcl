@@ -444,9 +444,120 @@ test copy-shift-missing-vector {no ce misses, no figure} -body {
 
 # Copy current probe
 
-test copy-probe-current {the probe reads the 1 uA into pin 9, and the saves outlast reset} -body {
+test copy-probe-current {the probe reads the 1 uA into pin 10, and the saves outlast reset} -body {
     set printed [clean_figures tests/cases/copy_probe.sp]
     list [near [figure $printed icopy] 1e-6 1e-12] [near [figure $printed isupply] 1.001e-3 1e-9]
 } -result {ok ok}
+
+# Range ratio
+
+proc ratio_deck {name currents outs narrow_slope} {
+    global scratch
+    set deck $scratch/ratio_$name.sp
+    write_file $deck [join [list \
+        "* Range ratio measure on a synthetic wide sweep" \
+        "rload 1 0 1e3" \
+        ".control" \
+        "set num_threads=1" \
+        "op" \
+        "compose wide_current values $currents" \
+        "compose wide_out values $outs" \
+        "let narrow_slope = $narrow_slope" \
+        "source benches/measures/range_ratio.ngs" \
+        ".endc" \
+        ".end"] \n]\n
+    return [clean_figures $deck]
+}
+
+test range-ratio-known {100 kOhm wide and 0.4 V/uA narrow: ratio 4} -body {
+    set printed [ratio_deck known $sweep $line 0.4]
+    list [relative [figure $printed range_ratio] 4 1e-6] \
+        [relative [figure $printed wide_transimpedance_kohm] 100 1e-6]
+} -result {ok ok}
+
+test range-ratio-inverse {400 kOhm wide and 0.1 V/uA narrow: ratio 0.25} -body {
+    set steep [lmap current $sweep {expr {0.3 + 400e3 * $current}}]
+    set printed [ratio_deck inverse $sweep $steep 0.1]
+    list [relative [figure $printed range_ratio] 0.25 1e-6] \
+        [relative [figure $printed wide_transimpedance_kohm] 400 1e-6]
+} -result {ok ok}
+
+test range-ratio-nonpositive-current {a zero or a negative wide current prints no figure} -body {
+    list [ratio_deck zero_current [lreplace $sweep 7 7 0] $line 0.4] \
+        [ratio_deck negative_current [lreplace $sweep 7 7 -1e-7] $line 0.4]
+} -result {{} {}}
+
+# Rounding leaves the spread of equal currents a little above or below zero,
+# depending on the value, so every current of the sweep is tried.
+test range-ratio-equal-currents {equal wide currents print no figure, at any current of the sweep} -body {
+    set printed_at {}
+    foreach current $sweep {
+        set printed [ratio_deck equal [lrepeat 15 $current] $line 0.4]
+        if {[llength $printed]} {lappend printed_at $current $printed}
+    }
+    return $printed_at
+} -result {}
+
+test range-ratio-missing-vector {no wide_out, no figure} -body {
+    set output [ngspice tests/cases/range_ratio_missing.sp]
+    list [figures $output] [regexp -line {^measured 0$} $output]
+} -result {{} 1}
+
+# Range change
+
+set change_names {settle_us potential_error_mv sum_excursion_mv out_excursion_mv}
+
+# Printed figures against lists of expected values, 0.05 us or 0.05 mV
+proc compare_change {deck expected} {
+    set printed [clean_figures $deck]
+    set result {}
+    dict for {name wanted} $expected {
+        set found [values $printed $name]
+        if {[llength $found] != [llength $wanted]} {
+            lappend result "$name printed [llength $found] times"
+            continue
+        }
+        foreach value $found target $wanted {
+            lappend result [near $value $target 0.05]
+        }
+    }
+    return $result
+}
+
+proc change_values {output} {
+    set printed [figures $output]
+    return [lmap name $::change_names {values $printed $name}]
+}
+
+test range-change-up {0.4 V to 0.7 V: settles after 3 us, 10 mV over, potential +6 mV, sum up 50 mV} -body {
+    compare_change tests/cases/range_change_up.sp \
+        {settle_us 3 potential_error_mv 6 sum_excursion_mv 50 out_excursion_mv 10}
+} -result {ok ok ok ok}
+
+test range-change-down {0.7 V to 0.4 V: settles after 5 us, 15 mV under, potential -8 mV, sum down 30 mV} -body {
+    compare_change tests/cases/range_change_down.sp \
+        {settle_us 5 potential_error_mv -8 sum_excursion_mv 30 out_excursion_mv 15}
+} -result {ok ok ok ok}
+
+test range-change-both {both changes in one run, each from its own window} -body {
+    compare_change tests/cases/range_change_both.sp \
+        {settle_us {3 5} potential_error_mv {6 -8} sum_excursion_mv {50 30} out_excursion_mv {10 15}}
+} -result {ok ok ok ok ok ok ok ok}
+
+test range-change-unsettled {out outside its band at the end of the window prints no figure} -body {
+    set output [ngspice tests/cases/range_change_unsettled.sp]
+    list [change_values $output] [regexp -line {^measured 0$} $output] \
+        [regexp -line {^range_change: out not within} $output]
+} -result {{{} {} {} {}} 1 1}
+
+test range-change-run-end {the same, with the window ending at the last time point} -body {
+    set output [ngspice tests/cases/range_change_run_end.sp]
+    list [change_values $output] [regexp -line {^measured 0$} $output]
+} -result {{{} {} {} {}} 1}
+
+test range-change-missing-vector {no sum_v, no figure} -body {
+    set output [ngspice tests/cases/range_change_missing.sp]
+    list [figures $output] [regexp -line {^measured 0$} $output]
+} -result {{} 1}
 
 tcltest::cleanupTests

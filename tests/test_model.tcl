@@ -40,13 +40,22 @@ proc bumped {values index size} {
     return $values
 }
 
+# Narrow range, 60.6 nA to 1.2235 uA in 15 steps
+set narrow_sweep {}
+for {set k 0} {$k < 15} {incr k} {
+    lappend narrow_sweep [expr {60.6e-9 * (1.2235e-6 / 60.6e-9) ** ($k / 14.0)}]
+}
+
 # Block rows with known parameters: gain 0.998, offset 2 nA, 99 kOhm, A2
-# offset -1.5 mV, potential 3 mV less 400 Ohm times the current
+# offset -1.5 mV, in the narrow range 399 kOhm and +0.8 mV, potential 3 mV
+# less 400 Ohm times the current
 proc synthetic_blocks {sweep} {
+    global narrow_sweep
     set mirror [lmap current $sweep {list $current [expr {0.998 * $current + 2e-9}]}]
     set a2 [lmap current $sweep {list $current [expr {0.3 - 1.5e-3 + 99e3 * $current}] 0.3}]
+    set a2_narrow [lmap current $narrow_sweep {list $current [expr {0.3 + 0.8e-3 + 399e3 * $current}] 0.3}]
     set a1 [lmap current $sweep {list $current [expr {3e-3 - 400 * $current}]}]
-    return [list $mirror $a2 $a1]
+    return [list $mirror $a2 $a2_narrow $a1]
 }
 
 # Line fit
@@ -72,39 +81,64 @@ test line-unequal {abscissae and ordinates must pair} -body {
 # Parameters
 
 test parameters-known {each parameter from its own block} -body {
-    lassign [synthetic_blocks $sweep] mirror a2 a1
-    set parameters [fit::parameters $mirror $a2 $a1]
+    lassign [synthetic_blocks $sweep] mirror a2 a2_narrow a1
+    set parameters [fit::parameters $mirror $a2 $a2_narrow $a1]
     dict with parameters {}
     list [relative $COPY_GAIN 0.998 1e-9] \
         [near $COPY_OFFSET_A 2e-9 1e-15] \
         [relative $TRANSIMPEDANCE_OHM 99e3 1e-9] \
         [near $A2_OFFSET_V -1.5e-3 1e-9] \
+        [relative $TRANSIMPEDANCE_NARROW_OHM 399e3 1e-9] \
+        [near $A2_OFFSET_NARROW_V 0.8e-3 1e-9] \
         [near $POTENTIAL_OFFSET_V 3e-3 1e-9] \
         [relative $POTENTIAL_SLOPE_OHM -400 1e-6]
-} -result {ok ok ok ok ok ok}
+} -result {ok ok ok ok ok ok ok ok}
 
 test parameters-reference {A2's offset is taken from the reference that the block saw} -body {
-    lassign [synthetic_blocks $sweep] mirror a2 a1
+    lassign [synthetic_blocks $sweep] mirror a2 a2_narrow a1
     set shifted [lmap row $a2 {list [lindex $row 0] [lindex $row 1] 0.2985}]
-    near [dict get [fit::parameters $mirror $shifted $a1] A2_OFFSET_V] 0 1e-9
+    near [dict get [fit::parameters $mirror $shifted $a2_narrow $a1] A2_OFFSET_V] 0 1e-9
 } -result ok
 
+test parameters-narrow-reference {the narrow offset is taken from the narrow run's own reference} -body {
+    lassign [synthetic_blocks $sweep] mirror a2 a2_narrow a1
+    set shifted [lmap row $a2_narrow {list [lindex $row 0] [lindex $row 1] 0.3008}]
+    set parameters [fit::parameters $mirror $a2 $shifted $a1]
+    list [near [dict get $parameters A2_OFFSET_NARROW_V] 0 1e-9] [near [dict get $parameters A2_OFFSET_V] -1.5e-3 1e-9]
+} -result {ok ok}
+
+test parameters-ranges-swapped {wide and narrow runs given the other way round fail} -body {
+    lassign [synthetic_blocks $sweep] mirror a2 a2_narrow a1
+    failure {fit::parameters $mirror $a2_narrow $a2 $a1}
+} -result {A2 narrow: 99 kOhm, not above the wide range's 399 kOhm}
+
+test parameters-narrow-falling {a narrow out that falls with the copy fails} -body {
+    lassign [synthetic_blocks $sweep] mirror a2 a2_narrow a1
+    set falling [lmap row $a2_narrow {list [lindex $row 0] [expr {0.6 - [lindex $row 1]}] 0.3}]
+    failure {fit::parameters $mirror $a2 $falling $a1}
+} -result {A2 narrow: out does not rise with the copy current}
+
+test parameters-narrow-missing {a narrow run with no rows fails} -body {
+    lassign [synthetic_blocks $sweep] mirror a2 a2_narrow a1
+    failure {fit::parameters $mirror $a2 {} $a1}
+} -result {A2 narrow: line fit: 0 points, at least 3 needed}
+
 test parameters-inverted-copy {a copy that falls with the sensed current fails} -body {
-    lassign [synthetic_blocks $sweep] mirror a2 a1
+    lassign [synthetic_blocks $sweep] mirror a2 a2_narrow a1
     set inverted [lmap row $mirror {list [lindex $row 0] [expr {-[lindex $row 1]}]}]
-    failure {fit::parameters $inverted $a2 $a1}
+    failure {fit::parameters $inverted $a2 $a2_narrow $a1}
 } -result {mirror: the copy does not rise with the sensed current}
 
 test parameters-falling-out {an out that falls with the copy fails} -body {
-    lassign [synthetic_blocks $sweep] mirror a2 a1
+    lassign [synthetic_blocks $sweep] mirror a2 a2_narrow a1
     set falling [lmap row $a2 {list [lindex $row 0] [expr {0.6 - [lindex $row 1]}] 0.3}]
-    failure {fit::parameters $mirror $falling $a1}
+    failure {fit::parameters $mirror $falling $a2_narrow $a1}
 } -result {A2: out does not rise with the copy current}
 
 test parameters-negative-sensor {a negative sensed current fails} -body {
-    lassign [synthetic_blocks $sweep] mirror a2 a1
+    lassign [synthetic_blocks $sweep] mirror a2 a2_narrow a1
     lset mirror 3 0 -1e-7
-    failure {fit::parameters $mirror $a2 $a1}
+    failure {fit::parameters $mirror $a2 $a2_narrow $a1}
 } -result {mirror: a sensed current is not positive}
 
 # Comparison
@@ -209,24 +243,37 @@ test nonlinearity-falling {an out that falls with the current fails} -body {
 # Printed parameters
 
 test parameters-round-trip {printed parameters read back to the same values} -body {
-    lassign [synthetic_blocks $sweep] mirror a2 a1
-    set parameters [fit::parameters $mirror $a2 $a1]
+    lassign [synthetic_blocks $sweep] mirror a2 a2_narrow a1
+    set parameters [fit::parameters $mirror $a2 $a2_narrow $a1]
     set back [fit::read_parameters "transfer_error_pct_fs = 0.01\n[fit::print_parameters $parameters]\n"]
     lmap name [dict keys $parameters] {relative [dict get $back $name] [dict get $parameters $name] 1e-9}
-} -result {ok ok ok ok ok ok}
+} -result {ok ok ok ok ok ok ok ok}
 
 test parameters-printed-units {the bench prints kOhm, nA and mV} -body {
     fit::print_parameters [dict create COPY_GAIN 0.998 COPY_OFFSET_A 2e-9 TRANSIMPEDANCE_OHM 99e3 \
-        A2_OFFSET_V -1.5e-3 POTENTIAL_OFFSET_V 3e-3 POTENTIAL_SLOPE_OHM -400]
-} -result "copy_gain = 0.998\ncopy_offset_na = 2\ntransimpedance_kohm = 99\na2_offset_mv = -1.5\npotential_offset_mv = 3\npotential_slope_kohm = -0.4"
+        A2_OFFSET_V -1.5e-3 TRANSIMPEDANCE_NARROW_OHM 399e3 A2_OFFSET_NARROW_V 0.8e-3 \
+        POTENTIAL_OFFSET_V 3e-3 POTENTIAL_SLOPE_OHM -400]
+} -result "copy_gain = 0.998\ncopy_offset_na = 2\ntransimpedance_kohm = 99\na2_offset_mv = -1.5\ntransimpedance_narrow_kohm = 399\na2_offset_narrow_mv = 0.8\npotential_offset_mv = 3\npotential_slope_kohm = -0.4"
 
 test parameters-missing {a parameter that the run did not print fails} -body {
     failure {fit::read_parameters "copy_gain = 1\ncopy_offset_na = 0\n"}
 } -result {parameter transimpedance_kohm printed 0 times}
 
+test parameters-narrow-missing-printed {a log from before the narrow range fails} -body {
+    lassign [synthetic_blocks $sweep] mirror a2 a2_narrow a1
+    set text [fit::print_parameters [fit::parameters $mirror $a2 $a2_narrow $a1]]
+    failure {fit::read_parameters [regsub -all -line {^transimpedance_narrow_kohm = .*$} $text {}]}
+} -result {parameter transimpedance_narrow_kohm printed 0 times}
+
+test parameters-narrow-garbled {a narrow parameter that is not a number fails} -body {
+    lassign [synthetic_blocks $sweep] mirror a2 a2_narrow a1
+    set text [fit::print_parameters [fit::parameters $mirror $a2 $a2_narrow $a1]]
+    failure {fit::read_parameters [regsub -line {^a2_offset_narrow_mv = .*$} $text {a2_offset_narrow_mv = nan}]}
+} -result {a2_offset_narrow_mv is not a number: 'nan'}
+
 test parameters-twice {a parameter printed twice fails} -body {
-    lassign [synthetic_blocks $sweep] mirror a2 a1
-    set text [fit::print_parameters [fit::parameters $mirror $a2 $a1]]
+    lassign [synthetic_blocks $sweep] mirror a2 a2_narrow a1
+    set text [fit::print_parameters [fit::parameters $mirror $a2 $a2_narrow $a1]]
     failure {fit::read_parameters "$text\ncopy_gain = 1"}
 } -result {parameter copy_gain printed 2 times}
 
@@ -334,6 +381,7 @@ test spectrum-empty-band {a band with no bin fails} -body {
 
 set known_parameters [dict create \
     COPY_GAIN 0.99 COPY_OFFSET_A 2e-9 TRANSIMPEDANCE_OHM 100e3 A2_OFFSET_V -1e-3 \
+    TRANSIMPEDANCE_NARROW_OHM 399e3 A2_OFFSET_NARROW_V 0.8e-3 \
     POTENTIAL_OFFSET_V 3e-3 POTENTIAL_SLOPE_OHM -200]
 
 test model-lint {the model and its testbench pass Verilator's full lint} -body {
@@ -350,6 +398,25 @@ test model-known {out, copy and potential error of the model at three currents} 
             [near $potential [expr {3e-3 - 200 * $sensor}] 1e-12]
     }
 } -result {{ok ok ok} {ok ok ok} {ok ok ok}}
+
+test model-narrow {out in the narrow range at two currents, copy and potential error as in the wide one} -body {
+    set binary $scratch/known/obj/Vnantrode_tb
+    verilate::run $binary {1e-7 1e-6} $scratch/narrow.out 1 narrow
+    lmap row [verilate::read_output $scratch/narrow.out 2] {
+        lassign $row sensor copy out potential
+        list [near $copy [expr {0.99 * $sensor + 2e-9}] 1e-18] \
+            [near $out [expr {0.3 + 0.8e-3 + 399e3 * (0.99 * $sensor + 2e-9)}] 1e-12] \
+            [near $potential [expr {3e-3 - 200 * $sensor}] 1e-12]
+    }
+} -result {{ok ok ok} {ok ok ok}}
+
+test model-range-garbled {the testbench stops on a range that is neither 0 nor 1} -body {
+    set binary $scratch/known/obj/Vnantrode_tb
+    write_file $scratch/range.in "1e-6\n"
+    list [catch {exec $binary +input=$scratch/range.in +output=$scratch/range.out +high_gain=narrow 2>@1} output] \
+        [string match "*+high_gain must be 0 or 1, not narrow*" $output] \
+        [failure {verilate::run $binary {1e-6} $scratch/range.out 1 medium}]
+} -result {1 1 {model range 'medium' is neither wide nor narrow}}
 
 test model-garbled-input {the testbench stops on an input line that is not a number} -body {
     set binary $scratch/known/obj/Vnantrode_tb

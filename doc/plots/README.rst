@@ -5,7 +5,9 @@ Each PNG is made by ``make plots``, which runs the plot decks in records
 through ``signoff sim records/records.toml BENCH --corner CORNER`` and then
 gnuplot on plots.gp. Every plot names its run and its corners in its title.
 Every block is extracted. step.png comes from ``make step`` instead, which
-runs records/step.sp the same way and then gnuplot on step.gp.
+runs records/step.sp the same way and then gnuplot on step.gp, and
+range_change.png from ``make range_change``, which runs
+records/range_change.sp and then gnuplot on range_change.gp.
 
 .. list-table::
    :header-rows: 1
@@ -31,3 +33,6 @@ runs records/step.sp the same way and then gnuplot on step.gp.
    * - step.png
      - out and the potential error after a step of Rct both ways
      - step, slow_cold
+   * - range_change.png
+     - out, sum and the potential error as high_gain switches the range at 1 uA
+     - range_change_plot, slow_cold

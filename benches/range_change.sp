@@ -1,0 +1,54 @@
+* Nantrode range change at 1 uA: wide to narrow at 20 us, back at 70 us
+.include netlist/nantrode.spice
+.include benches/cell.spice
+.param rct=600k rcnt=20k high_gain_v=0
+vdd vdd 0 {vdd}
+ibias vdd ibias 250n
+
+* 1 ns edges on high_gain; the operating points take the dc value instead
+vhigh_gain high_gain 0 dc {high_gain_v} pulse(0 {vdd} 20u 1n 1n 50u 200u)
+.include benches/fixture.spice
+
+.control
+save we s out vdd xdut.sum
+
+* settled out in each range
+op
+let settled = v(out)
+set wide_value = "$&settled"
+let vdd_v = v(vdd)
+alterparam high_gain_v = $&vdd_v
+reset
+op
+let settled = v(out)
+set narrow_value = "$&settled"
+destroy all
+alterparam high_gain_v = 0
+reset
+
+tran 5n 121u
+let potential_mv = (v(we) - v(s) - 0.6) * 1000
+let sum_v = v(xdut.sum)
+let out_v = v(out)
+
+* the band is 0.5 % of the nominal 0.4834 V full scale
+let band = 0.005 * 100e3 * (4.895e-6 - 60.6e-9)
+foreach change 0 1
+  if $change eq 0
+    let change_at = 20e-6
+    let change_end = 70e-6
+    let old_out = $wide_value
+    let new_out = $narrow_value
+  else
+    let change_at = 70e-6
+    let change_end = 120e-6
+    let old_out = $narrow_value
+    let new_out = $wide_value
+  end
+  source benches/measures/range_change.ngs
+  if measured eq 0
+    echo "range_change: no figures for change $change"
+  end
+end
+.endc
+.end
