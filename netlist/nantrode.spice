@@ -1,11 +1,17 @@
-* nantrode: potentiostat top, wiring only
+* nantrode: potentiostat top, wiring only, as the macro is drawn
 .subckt nantrode vdd vss re ce setpoint vref_tia ibias high_gain out
-xcore vdd vss re ce setpoint vref_tia ibias high_gain out out nantrode_core
+xmirror ce sum gate vcas vss sense_mirror
+xa1 re setpoint gate vm ib_a1 vdd vss control_amp
+xa2 sum vref_tia out out ib_a2 high_gain vdd vss tia_amp
+xbias ibias gate vcas vm ib_a1 ib_a2 vdd vss bias
 .ends nantrode
 
-* Blocks and wire loads, with A2's output stage (out) and its feedback end
-* (fb) apart. nantrode ties them, and the A2 loop bench breaks the loop
-* between them. The current into fb is the copy current at DC.
+* The same blocks with estimated wire loads between them, and A2's output
+* stage (out) and its feedback end (fb) apart, for the benches. The A2 loop
+* bench breaks the loop between them, and the current into fb is the copy
+* current at DC. The wire loads cannot be drawn, so the macro's own
+* schematic above leaves them out, and its extracted wires are held under
+* these estimates.
 .subckt nantrode_core vdd vss re ce setpoint vref_tia ibias high_gain out fb
 xmirror ce sum gate vcas vss sense_mirror
 xa1 re setpoint gate vm ib_a1 vdd vss control_amp
