@@ -281,6 +281,67 @@ estimated wire loads between the blocks.
 
 .. image:: bias.png
 
+Macro
+-----
+
+The four blocks are assembled into the macro ``nantrode`` by
+``layout/nantrode.py``: A2 and A1 above one routing channel, the mirror
+turned by 180 degrees and the bias block below it. The sum line runs
+straight from A2's strap into the mirror's, left of every track, and the
+gate track lies between the vm and vcas tracks, away from out and the
+supplies. The macro is 434.89 x 239.76 um, and its LEF abstract
+(``layout/lef.py``, from the GDS) has the same size, with every metal
+from Metal1 to TopMetal1 inside a core 2 um from the edge as obstruction.
+It passes the kit's DRC, LVS against the ``nantrode`` subcircuit and the
+LEF check in ``signoff/nantrode_macro.toml``.
+
+.. image:: nantrode.png
+
+Every pin is a 2 um stub on the edge, 0.8 um wide on Metal3 and 2 um wide
+on Metal2. The origin is the macro's lower left corner.
+
+=========  ======  ======  ===========================
+Pin        Edge    Layer   Centre (um)
+=========  ======  ======  ===========================
+vdd        right   Metal2  x = 434.89, y = 104.36
+vss        right   Metal2  x = 434.89, y = 90.96
+vref_tia   top     Metal3  x = 115.50, y = 239.76
+high_gain  top     Metal3  x = 120.50, y = 239.76
+out        top     Metal3  x = 123.30, y = 239.76
+re         top     Metal3  x = 213.16, y = 239.76
+setpoint   top     Metal3  x = 214.56, y = 239.76
+ce         bottom  Metal3  x = 144.10, y = 0
+ibias      bottom  Metal3  x = 179.40, y = 0
+=========  ======  ======  ===========================
+
+Every AC row of the potentiostat is judged on the extracted blocks with
+estimated wire loads between them in ``nantrode_core``. The wire-load
+bench of the macro's configuration holds each of these estimates above
+the capacitance that the assembly adds: a net's capacitance in the
+extracted macro less that of its pieces in the blocks' own extractions.
+The figures below come from ``signoff run signoff/nantrode_macro.toml``
+(extracted macro and blocks, capacitance only). The estimate of ib_a2
+was 20 fF and is now 30 fF, and every row was run again with it.
+
+=========  =================  ==============
+Net        Extracted (fF)     Estimate (fF)
+=========  =================  ==============
+gate       21.95              60
+vcas       10.58              30
+vm         9.42               30
+sum        9.22               30
+out, fb    9.60               40
+ce         2.60               30
+re         7.29               30
+ib_a1      16.29              20
+ib_a2      23.35              30
+=========  =================  ==============
+
+The transfer of the whole extracted macro at typical, read at its pins
+(out and the current that the working electrode delivers), gives a
+transimpedance of 99.97 kOhm, a nonlinearity of 0.018 % FS and a
+potential error within -3.6 to +2.9 mV over the sweep (macro_transfer).
+
 Curves
 ------
 

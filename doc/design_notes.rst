@@ -488,3 +488,24 @@ The kit's rhigh and rppd run through an OSDI model, so we checked that
 they are not silent in ``.noise``. The 100 kOhm Rf alone, from 1 Hz to
 1 kHz at typical, gives 1.287 uV rms at its terminals, which is its thermal
 noise sqrt(4 k T R B) to four digits (trial deck, typical).
+
+Assembling the macro
+--------------------
+
+The plan expected LVS of the whole macro against ``nantrode`` to work
+with the estimated wire loads in place, since they are the kit's
+``cparasitic``. signoff's LVS refuses them as ideal elements that can't be
+drawn (``signoff run signoff/nantrode_macro.toml --only lvs``: "the
+schematic holds ideal elements"). ``nantrode`` is now the drawn macro's
+own schematic, the four blocks wired with fb tied to out and no wire
+loads, and ``nantrode_core`` keeps the same blocks with the estimated
+loads for the benches. LVS of the macro then passed at the first run.
+
+The first wire-load run on the extracted macro gave 23.4 fF of wire on
+the bias line ib_a2 against its 20 fF estimate, because its strap leaves
+A2 through about 96 um of A2's own strap channel, 0.6 um from A2's vdd
+strap, before it reaches the channel. Every other net stayed under its
+estimate. The estimate of ib_a2 in ``nantrode_core`` is now 30 fF, the
+check was left as it was, and every row of the potentiostat was run
+again with the new load.
+

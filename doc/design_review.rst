@@ -294,10 +294,15 @@ from the first full run with the narrow range in place.
        fb of ``nantrode_core``, which the macro ties to out, and a DC row
        cannot see the extracted wires.
      - blocks
-     - The macro's deck will read out and the working-electrode current
-       only, and a command bench will hold each inter-block net's
-       extracted capacitance under its estimate in ``nantrode_core``.
-     - not built yet: the assembled macro has no layout or configuration
+     - The macro's deck reads out and the working-electrode current
+       only, and a command bench holds the capacitance that the assembly
+       adds to each inter-block net under its estimate in
+       ``nantrode_core``. ib_a2 came to 23.4 fF against 20 fF, so its
+       estimate is now 30 fF, and every row of the core was run again.
+     - ``signoff/nantrode_macro.toml``: macro_transfer
+       (macro_transimpedance, macro_nonlinearity, macro_potential) and
+       wire_loads at typical on the extracted macro, lvs of the whole
+       against ``nantrode``, planted fault ``macro_pins_swapped``
    * - 29
      - The plan's range-change time constants were 1000 times too long
        (0.55 ms for 100 kOhm and 1 pF), so a 1 ms limit could catch

@@ -30,15 +30,16 @@ RUN_SPACE = 0.3
 # track's start, so it runs beside neither out nor a supply.
 TRACKS = ["vdd", "ib_a2", "vm", "gate", "vcas", "ib_a1", "vss"]
 
-# block: (orientation, row, {strap label: macro net}, straps to the top edge, straps to the bottom edge)
+# block: (orientation, row, {strap label: channel net}, {strap label: pin on the top edge},
+# {strap label: pin on the bottom edge})
 BLOCKS = {
     "tia_amp": ("r0", "top", {"sum": "sum", "vss": "vss", "ib": "ib_a2", "vdd": "vdd"},
-                ["out", "fb", "vref_tia", "high_gain"], []),
+                {"out": "out", "vref_tia": "vref_tia", "high_gain": "high_gain"}, {}),
     "control_amp": ("r0", "top", {"gate": "gate", "vm": "vm", "ib": "ib_a1", "vss": "vss", "vdd": "vdd"},
-                    ["re", "setpoint"], []),
-    "sense_mirror": ("r180", "bottom", {"sum": "sum", "gate": "gate", "vcas": "vcas"}, [], ["ce"]),
+                    {"re": "re", "setpoint": "setpoint"}, {}),
+    "sense_mirror": ("r180", "bottom", {"sum": "sum", "gate": "gate", "vcas": "vcas"}, {}, {"ce": "ce"}),
     "bias": ("r0", "bottom", {"vss": "vss", "ib_a1": "ib_a1", "ib_a2": "ib_a2", "vm": "vm", "gate": "gate",
-                              "vcas": "vcas", "vdd": "vdd"}, [], ["ibias"]),
+                              "vcas": "vcas", "vdd": "vdd"}, {}, {"ibias": "ibias"}),
 }
 RIGHT_PINS = ["vdd", "vss"]
 
@@ -216,16 +217,14 @@ def main(path, folder):
 
     # inputs and out straight up or down to the edge
     for name, (_, _, _, up, down) in BLOCKS.items():
-        for label in up:
-            if label == "fb":
-                continue
+        for label, port in up.items():
             strap = straps[name][label][1]
-            macro.vertical(label, strap.left, strap.right, strap.top, top_edge)
-            macro.pin("Metal3", strap.left, top_edge - PIN_LENGTH, strap.right, top_edge, label)
-        for label in down:
+            macro.vertical(port, strap.left, strap.right, strap.top, top_edge)
+            macro.pin("Metal3", strap.left, top_edge - PIN_LENGTH, strap.right, top_edge, port)
+        for label, port in down.items():
             strap = straps[name][label][1]
-            macro.vertical(label, strap.left, strap.right, 0.0, strap.bottom)
-            macro.pin("Metal3", strap.left, 0.0, strap.right, PIN_LENGTH, label)
+            macro.vertical(port, strap.left, strap.right, 0.0, strap.bottom)
+            macro.pin("Metal3", strap.left, 0.0, strap.right, PIN_LENGTH, port)
     macro.check_verticals()
 
     # the macro's outline

@@ -1,7 +1,7 @@
-# Own LU.b and wide-line spacing check, and pictures of the drawn blocks
-# KLAYOUT_PYTHON and the GDS rule come from layout.mk
+# Own LU.b and wide-line spacing check, and pictures of the drawn blocks and the macro
+# KLAYOUT_PYTHON and the GDS rules come from layout.mk
 
-RULE_BLOCKS := $(DRAWN)
+RULE_BLOCKS := $(DRAWN) nantrode
 
 .PHONY: rules pictures
 

@@ -27,5 +27,5 @@ xwire_out fb vss cparasitic c=40f
 xwire_ce ce vss cparasitic c=30f
 xwire_re re vss cparasitic c=30f
 xwire_ib_a1 ib_a1 vss cparasitic c=20f
-xwire_ib_a2 ib_a2 vss cparasitic c=20f
+xwire_ib_a2 ib_a2 vss cparasitic c=30f
 .ends nantrode_core

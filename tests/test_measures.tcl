@@ -85,9 +85,10 @@ set line [lmap current $sweep {expr {0.3 + 100e3 * $current}}]
 
 # The op gives the vectors a plot. Without any analysis, batch mode also ends
 # with an error.
-proc fit_deck {name isens icopy vout} {
+proc fit_deck {name isens icopy vout {measure fit.ngs}} {
     global scratch
     set deck $scratch/$name.sp
+    set copy [expr {$icopy eq "" ? "" : "compose icopy values $icopy"}]
     write_file $deck [join [list \
         "* Fit measure on a synthetic transfer curve" \
         "rload 1 0 1e3" \
@@ -95,9 +96,9 @@ proc fit_deck {name isens icopy vout} {
         "set num_threads=1" \
         "op" \
         "compose isens values $isens" \
-        "compose icopy values $icopy" \
+        $copy \
         "compose vout values $vout" \
-        "source benches/measures/fit.ngs" \
+        "source benches/measures/$measure" \
         ".endc" \
         ".end"] \n]\n
     return [clean_figures $deck]
@@ -213,6 +214,27 @@ test fit-falling-output {an output that falls with the current prints no figure}
 
 test fit-missing-vector {no vout, no figure} -body {
     set output [ngspice tests/cases/missing_fit.sp]
+    list [figures $output] [regexp -line {^measured 0$} $output]
+} -result {{} 1}
+
+# Line fit alone, for the macro, whose pins carry no copy current
+
+test line-fit-straight {100 kOhm line: slope exact, no nonlinearity, no copy figures} -body {
+    set printed [fit_deck line_straight $sweep "" $line line_fit.ngs]
+    list [near [figure $printed transimpedance_kohm] 100 1e-6] [near [figure $printed nonlinearity_pct_fs] 0 1e-6] \
+        [values $printed copy_error_low_pct]
+} -result {ok ok {}}
+
+test line-fit-bump-high {+2 mV bump at the last point, against the closed form} -body {
+    set bumped [bumped $line end 2e-3]
+    set printed [fit_deck line_bump $sweep "" $bumped line_fit.ngs]
+    set expected [fit_expected $sweep $sweep $bumped]
+    list [relative [figure $printed transimpedance_kohm] [dict get $expected transimpedance_kohm] 1e-5] \
+        [relative [figure $printed nonlinearity_pct_fs] [dict get $expected nonlinearity_pct_fs] 1e-5]
+} -result {ok ok}
+
+test line-fit-missing-vector {no vout, no figure} -body {
+    set output [ngspice tests/cases/missing_line_fit.sp]
     list [figures $output] [regexp -line {^measured 0$} $output]
 } -result {{} 1}
 

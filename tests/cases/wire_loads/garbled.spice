@@ -1,0 +1,13 @@
+* a capacitor without its value
+.subckt blk_one a b vss
+C1 b vss 2f
+.ends blk_one
+
+.subckt blk_two a vss
+C1 a vss 3f
+.ends blk_two
+
+.subckt nantrode vss in
+C1 net vss 9f
+C2 in net
+.ends nantrode

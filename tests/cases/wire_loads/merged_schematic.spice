@@ -1,0 +1,11 @@
+* blk_one with both signal pins on net
+.subckt nantrode vss in
+x1 net net vss blk_one
+x2 net vss blk_two
+.ends nantrode
+
+.subckt nantrode_core vss in fbnode
+x1 fbnode fbnode vss blk_one
+x2 fbnode vss blk_two
+xwire_net fbnode vss cparasitic c=10f
+.ends nantrode_core

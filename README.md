@@ -91,6 +91,21 @@ The working electrode is held by the system at 1.0 V, outside the IP. high_gain 
 
 ## Layout
 
+![nantrode macro](doc/nantrode.png)
+
+The assembled macro `nantrode` is 434.89 x 239.76 um (0.104 mm2), with its LEF abstract of the same size. A2 and A1 sit above one routing channel, and the mirror (turned by 180 degrees) and the bias block below it. Each block carries its Metal3 straps straight out of its own column into the channel, where the nets between the blocks run on Metal2 tracks. The sum line is one straight Metal3 run from A2 into the mirror, left of every track, so it runs beside neither out nor a supply. The gate track has the vm and vcas tracks on either side, and the supplies keep to the channel's edges on 2 um tracks. `layout/nantrode.py` places and wires the blocks by coordinates, and `layout/lef.py` writes the LEF from the GDS (`make layout` builds both). The pins are 2 um stubs on the edge: out, vref_tia, high_gain, re and setpoint on Metal3 at the top, ce and ibias on Metal3 at the bottom, and vdd and vss on Metal2 at the right (datasheet, section "Macro").
+
+The macro has its own configuration, `signoff/nantrode_macro.toml` (kind analog), with DRC and LVS of the whole against the `nantrode` subcircuit, the LEF check, and two rows on the extracted macro. `signoff run signoff/nantrode_macro.toml` gives SIGNOFF PASS:
+
+| Row (own, macro) | Limit | Figure | Source |
+|---|---|---|---|
+| Transimpedance, best-fit slope | 97 to 103 kOhm | 99.97 kOhm | extracted macro, macro_transfer, typical |
+| Nonlinearity | 0.5 % FS | 0.018 % FS | extracted macro, macro_transfer, typical |
+| Potential error, every point of the sweep | 15 mV | -3.6 mV | extracted macro, macro_transfer, typical |
+| Wire load of each net between the blocks, under its estimate | headroom at least 0 fF | 3.7 fF (ib_a1) | extracted macro less its extracted blocks, wire_loads |
+
+The macro's deck reads only out and the working-electrode current, because fb is tied to out inside the macro and no pin carries the copy. The wire-load bench takes each net's capacitance in the extracted macro, subtracts that of its pieces in the blocks' own extractions, and holds what is left (the wires between the blocks) under the load that `nantrode_core` estimates for it, so the loads behind every AC row of the core are upper bounds of the real ones. The bias line ib_a2 came to 23.4 fF against its first estimate of 20 fF, so its estimate in `nantrode_core` is now 30 fF and every row of the core was run again. A planted fault (`macro_pins_swapped`) joins A1's re and setpoint straps to each other's pins, which only the macro's LVS can see, and it fails there.
+
 All four blocks are drawn by one KLayout script each (`layout/sense_mirror.py`, `layout/control_amp.py`, `layout/tia_amp.py`, `layout/bias.py`) from the kit's SG13_dev PCells, with their straps, vias, ties and guard rings placed by coordinates, and the drawing functions that they share in `layout/kit.py`. KLayout runs no Tcl, so the layout scripts are Python with the klayout module, while every other script is Tcl. `make layout` writes the GDS to `build/gds`, and the GDS is never committed.
 
 | Block | Size | Checks |
@@ -100,7 +115,7 @@ All four blocks are drawn by one KLayout script each (`layout/sense_mirror.py`, 
 | tia_amp | 202.8 x 122.9 um | DRC and LVS clean, R1 and R2 in one row of eight equal halves on one centroid with dummy strips, worst N+ to tie 14.7 um |
 | bias | 144.1 x 38.4 um | DRC and LVS clean, reference, outputs and vm unit on one centroid, worst N+ to tie 12.0 um |
 
-Each drawn block has its own configuration of kind analog (`signoff/sense_mirror.toml`, `signoff/control_amp.toml`, `signoff/tia_amp.toml`, `signoff/bias.toml`) with one row on the block alone. `make rules` runs our own measurement of LU.b and the wide-line spacing rules on all four blocks, and `make pictures` draws `doc/BLOCK.png` for each.
+Each drawn block has its own configuration of kind analog (`signoff/sense_mirror.toml`, `signoff/control_amp.toml`, `signoff/tia_amp.toml`, `signoff/bias.toml`) with one row on the block alone. `make rules` runs our own measurement of LU.b and the wide-line spacing rules on all four blocks and on the macro, and `make pictures` draws `doc/BLOCK.png` for each and `doc/nantrode.png` for the macro.
 
 ## Running
 
@@ -121,7 +136,7 @@ The project needs the `signoff` command, which is this project's sign-off. Its l
 |---|---|
 | netlist | the four blocks, the wiring core and the top, hand-written SPICE |
 | benches | testbench decks, the Randles cell, the shared harness, the copy probe, shared measures and the model's command bench |
-| layout | the KLayout scripts of the drawn blocks, our rule check and the picture script |
+| layout | the KLayout scripts of the drawn blocks and of the macro, the LEF writer, our rule check and the picture script |
 | model | the real-number SystemVerilog model, its Verilator harness, fit library and records |
 | sizing | lookup-table generator, sizing script, device choices, gate-drive checks |
 | signoff | sign-off configurations, locked limits, pending list |
