@@ -509,3 +509,99 @@ estimate. The estimate of ib_a2 in ``nantrode_core`` is now 30 fF, the
 check was left as it was, and every row of the potentiostat was run
 again with the new load.
 
+
+Converter: segments as a thermometer
+------------------------------------
+
+The first cut of the SAR logic drove the three MSB segments in binary groups
+(bit 11 on segments 0 to 3, bit 10 on 4 and 5, bit 9 on 6). At the code
+2047 to 2048 transition that swaps four segments for three and the binary
+bits, so the DNL there carries the mismatch of 2048 units, and the
+segments buy nothing. The logic now puts the first n segments on vrefh for
+a trial value n of code[11:9], so every major transition swaps one segment
+for the binary bits. The self-checking bench checks that the segments on
+vrefh are always the first ones, and fails on the binary grouping.
+
+Converter: the operating point before the logic's first event
+--------------------------------------------------------------
+
+d_cosim gives every output as 0 until the logic's first event, so the
+operating point of the first deck had track and sample low: the plates on
+the references, vin isolated and the top plate floating. When reset then
+raised track, the plates shared their charge with the filter capacitor and
+pulled vin from 0.53 V to 0.36 V, which the filter takes milliseconds to
+recover, and the first code came out 819 LSB low (adc_code, typical). The
+logic's wrapper for d_cosim now gives sample and track inverted, and
+nantrode_adc takes them through inverting bridges, so the state before the
+first event is the array tracking vin with the top plate at vcm.
+
+At an input of 0.8 V the operating point then failed every gmin and source
+stepping with ngspice's 100 iterations, and the transient started from a
+state with vin at 0.32 V. The converter's configuration sets itl1=1000. A
+conversion of 0.26 V later stopped with its timestep too small when the
+latch fired, and went through once chgtol came down from 10 fC to 0.1 fC:
+a unit capacitor holds about 1 fC, under the default charge tolerance.
+
+Converter: gate tunnelling into vin
+-----------------------------------
+
+Through the anti-alias filter's 20 MOhm every picoampere into vin is 20 uV.
+With 0.5 um and 1 um input switches and 2 kOhm reference switches, the
+gates of the switches on the 17 plates passed 138 pA out of vin at 0.99 V
+and 54 pA into it at 0.26 V (operating points, typical): the pMOS input
+switches tunnel from their channel at vin to their gate at 0 V, and the
+reference switches through their drain overlap. The code error went from
++7 LSB at 0.26 V to -16 LSB at 0.99 V. Every switch on a plate is now the
+narrowest device, 0.15 um by 0.13 um (22 kOhm reference switches at
+slow_cold, so a segment settles with 25 ns), and the leak at 0.3245 V fell
+to 3 pA. The leak grows at fast_hot, where the code error rows are not met
+yet (signoff/pending).
+
+Converter: anti-alias filter
+----------------------------
+
+One pole near 470 Hz (20 MOhm into 8 pF and the tracking array) left
+70 uV rms of out's noise at vin at 4.895 uA and typical, against 50 uV,
+because out's noise peaks at 9 uV/sqrt(Hz) near 40 kHz, above the review's
+4 uV/sqrt(Hz). Two poles (10 MOhm into 8 pF, then 10 MOhm into 8 pF and
+the array) give 37 uV (adc_out_noise, typical). Their dominant time
+constant is about 0.43 ms, so vin takes several milliseconds to settle to
+half an LSB after a range change.
+
+Converter: benches
+------------------
+
+ngspice cannot restart d_cosim: after reset and a second transient the logic
+gave no event, so every deck with the logic runs one transient, and the
+nine inputs of the code error are nine runs of one deck (signoff's at). The
+array's sampled noise was first read as top less vin, which counted 177 uV:
+above the input switches' poles the plates part from vin, so their own
+wideband noise showed in that difference but not in the charge that the
+array holds. The noise bench now reads the unit-weighted mean of the plates
+less top. The first settling bench held the top plate at vcm through
+1 GOhm instead of the comparator's reset switch, which put the array in
+series with an 8.9 ms time constant and stretched vin's settling threefold;
+the bench now has the comparator with sample high.
+
+Converter: comparator
+---------------------
+
+The first preamplifier (input pair of 20 to 32 um2, small latch devices)
+gave an offset of 1.74 mV sigma (mean and 3 sigma 5.2 mV), mostly the pair
+and the latch's offset over a preamplifier gain near 6. The input pair is
+now 64 um2, the latch inputs 8 um2, the cross-coupled pairs 1 um2 and the
+load drop 0.44 V (gain 8.6), and sigma is 0.61 mV (adc_comparator_offset,
+30 seeds at typical). When sample falls the preamplifier turns on after
+the reset switch has opened, and its input gate took 22 fC off top (2.7 mV
+on 8 pF); a 19 fF MIM from sample's inverse returns that charge, leaving
++64, +94 and -181 uV at typical, slow_cold and fast_hot. A wire load on
+comp alone read as 0.39 mV of offset, so the output buffer has an equal
+twin on the latch's other side. The noise bandwidth from an .ac pole was
+13 % narrow, because with compare held high the latch sits metastable and
+loads the outputs differently, so the time constant is now taken from the
+transient, and the .noise sweep runs at 100 points a decade so that it
+ends within 2.3 % of the band.
+
+The logic's d_cosim ports carry at most 32 bits through Icarus, and a 35-bit
+output port lost its end bits, so the logic's outputs leave as two ports
+that d_cosim joins into one vector.

@@ -106,3 +106,58 @@ device xsink  nmos -block tia_amp -l 8.66 -stack 3 -i 500e-9 -vds 0.3 -of xfolds
 device xswitch nmos -block tia_amp -l 0.13 -i 3.1314e-4 -vds 0.05 -corner slow_cold -vgs 0.78 ;# 160 Ohm at 50 mV before body effect
 device xinvp   pmos -block tia_amp -l 0.13 -i 12e-6 -vds 0.6 -w 1 ;# ns edge into S's gate
 device xinvn   nmos -block tia_amp -l 0.13 -i 12e-6 -vds 0.6 -w 0.5 ;# ns edge into S's gate
+
+# adc_comparator input buffers, driven by the converter's logic
+device xsample_n   nmos -block adc_comparator -l 0.13 -i 20e-6 -vds 0.6 -w 0.3 ;# ns edge into the switch gates
+device xsample_p   pmos -block adc_comparator -l 0.13 -i 20e-6 -vds 0.6 -w 0.6 ;# twice the nMOS
+device xsampled_n  nmos -block adc_comparator -l 0.13 -i 20e-6 -vds 0.6 -w 0.3 ;# ns edge into the switch gates
+device xsampled_p  pmos -block adc_comparator -l 0.13 -i 20e-6 -vds 0.6 -w 0.6 ;# twice the nMOS
+device xcompare_n  nmos -block adc_comparator -l 0.13 -i 20e-6 -vds 0.6 -w 0.3 ;# ns edge
+device xcompare_p  pmos -block adc_comparator -l 0.13 -i 20e-6 -vds 0.6 -w 0.6 ;# twice the nMOS
+device xcompared_n nmos -block adc_comparator -l 0.13 -i 20e-6 -vds 0.6 -w 0.3 ;# ns edge
+device xcompared_p pmos -block adc_comparator -l 0.13 -i 20e-6 -vds 0.6 -w 0.6 ;# twice the nMOS
+
+# adc_comparator top-plate reset switch, settling a residue of 1 mV
+device xreset_n nmos -block adc_comparator -l 0.13 -i 10e-9 -vds 0.05 -w 0.15 ;# narrowest, least off leakage
+device xreset_p pmos -block adc_comparator -l 0.13 -i 10e-9 -vds 0.05 -w 0.15 ;# narrowest, least off leakage
+
+# adc_comparator preamplifier, 7.1 uA while sample is low
+device xin_top   nmos -block adc_comparator -l 1 -i 3.54e-6 -vds 0.3 -area 64 ;# offset, 0.69 mV sigma for the pair
+device xin_ref   nmos -block adc_comparator -l 1 -i 3.54e-6 -vds 0.3 -of xin_top -ratio 1 ;# matches xin_top
+device xenable   nmos -block adc_comparator -l 0.13 -i 7.1e-6 -vds 0.05 -w 1 ;# 5 mV when on
+device xequalize pmos -block adc_comparator -l 0.13 -i 1e-6 -vds 0.05 -w 0.5 ;# far below the loads when on
+
+# adc_comparator latch delay
+device xdelay_on  pmos -block adc_comparator -l 0.13 -i 6e-6 -vds 0.05 -w 0.5 ;# small beside 200 kOhm
+device xdelay_off nmos -block adc_comparator -l 0.13 -i 50e-6 -vds 0.6 -w 0.5 ;# empties 0.87 pF in a few ns
+device xfire_in_n nmos -block adc_comparator -l 1 -i 2e-6 -vds 0.6 -w 0.3 ;# long, little current on the slow ramp
+device xfire_in_p pmos -block adc_comparator -l 1 -i 2e-6 -vds 0.6 -w 0.6 ;# long, little current on the slow ramp
+device xfire_n    nmos -block adc_comparator -l 0.13 -i 50e-6 -vds 0.6 -w 0.5 ;# drives the latch's five gates
+device xfire_p    pmos -block adc_comparator -l 0.13 -i 50e-6 -vds 0.6 -w 1 ;# twice the nMOS
+
+# adc_comparator latch
+device xlatch_tail    nmos -block adc_comparator -l 0.13 -i 60e-6 -vds 0.2 -w 2 ;# switch
+device xlatch_in_ref  nmos -block adc_comparator -l 1 -i 30e-6 -vds 0.4 -area 8 ;# offset over the preamplifier's gain
+device xlatch_in_top  nmos -block adc_comparator -l 1 -i 30e-6 -vds 0.4 -of xlatch_in_ref -ratio 1 ;# matches xlatch_in_ref
+device xlatch_n_ref   nmos -block adc_comparator -l 0.5 -i 30e-6 -vds 0.6 -area 1 ;# regeneration, matching
+device xlatch_n_top   nmos -block adc_comparator -l 0.5 -i 30e-6 -vds 0.6 -of xlatch_n_ref -ratio 1 ;# matches xlatch_n_ref
+device xlatch_p_ref   pmos -block adc_comparator -l 0.5 -i 30e-6 -vds 0.6 -area 1 ;# regeneration, matching
+device xlatch_p_top   pmos -block adc_comparator -l 0.5 -i 30e-6 -vds 0.6 -of xlatch_p_ref -ratio 1 ;# matches xlatch_p_ref
+device xreset_out_ref pmos -block adc_comparator -l 0.13 -i 20e-6 -vds 0.6 -w 0.5 ;# precharge
+device xreset_out_top pmos -block adc_comparator -l 0.13 -i 20e-6 -vds 0.6 -w 0.5 ;# precharge
+device xreset_x_ref   pmos -block adc_comparator -l 0.13 -i 20e-6 -vds 0.6 -w 0.5 ;# precharge
+device xreset_x_top   pmos -block adc_comparator -l 0.13 -i 20e-6 -vds 0.6 -w 0.5 ;# precharge
+
+# adc_comparator output buffer and its twin
+device xref1_n nmos -block adc_comparator -l 0.13 -i 20e-6 -vds 0.6 -w 0.3 ;# small load on the latch
+device xref1_p pmos -block adc_comparator -l 0.13 -i 20e-6 -vds 0.6 -w 0.6 ;# small load on the latch
+device xref2_n nmos -block adc_comparator -l 0.13 -i 30e-6 -vds 0.6 -w 0.5 ;# ns edge
+device xref2_p pmos -block adc_comparator -l 0.13 -i 30e-6 -vds 0.6 -w 1 ;# twice the nMOS
+device xcomp_n nmos -block adc_comparator -l 0.13 -i 60e-6 -vds 0.6 -w 1 ;# drives the logic's input
+device xcomp_p pmos -block adc_comparator -l 0.13 -i 60e-6 -vds 0.6 -w 2 ;# twice the nMOS
+device xtop1_n nmos -block adc_comparator -l 0.13 -i 20e-6 -vds 0.6 -w 0.3 ;# as xref1_n
+device xtop1_p pmos -block adc_comparator -l 0.13 -i 20e-6 -vds 0.6 -w 0.6 ;# as xref1_p
+device xtop2_n nmos -block adc_comparator -l 0.13 -i 30e-6 -vds 0.6 -w 0.5 ;# as xref2_n
+device xtop2_p pmos -block adc_comparator -l 0.13 -i 30e-6 -vds 0.6 -w 1 ;# as xref2_p
+device xtop3_n nmos -block adc_comparator -l 0.13 -i 60e-6 -vds 0.6 -w 1 ;# as xcomp_n
+device xtop3_p pmos -block adc_comparator -l 0.13 -i 60e-6 -vds 0.6 -w 2 ;# as xcomp_p

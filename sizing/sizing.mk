@@ -4,7 +4,7 @@
 SIZING_KIT := ihp-sg13g2
 LUT_DIR := build/lut
 LUT_STAMP := $(LUT_DIR)/stamp
-SIZED_NETLISTS := netlist/sense_mirror.spice netlist/control_amp.spice netlist/bias.spice netlist/tia_amp.spice
+SIZED_NETLISTS := netlist/sense_mirror.spice netlist/control_amp.spice netlist/bias.spice netlist/tia_amp.spice netlist/adc_comparator.spice
 
 lut: $(LUT_STAMP)
 

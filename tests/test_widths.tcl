@@ -137,15 +137,15 @@ test widths-missing-netlist {a netlist that does not exist} -body {
     run sizing/size.tcl --lut $scratch/lut --netlist $scratch/none.spice tests/cases/sizing_choices.tcl
 } -match glob -result {1 {size.tcl: netlist build/test_widths/none.spice not found*}}
 
-# The four blocks against the project's tables
+# The sized blocks against the project's tables
 
-test widths-blocks {every device of the four blocks at its derived width} -body {
+test widths-blocks {every device of the sized blocks at its derived width} -body {
     if {[catch {exec make --no-print-directory lut 2>@1} message]} {
         return "make lut failed: $message"
     }
-    set netlists [lmap block {sense_mirror control_amp bias tia_amp} {list --netlist netlist/$block.spice}]
+    set netlists [lmap block {sense_mirror control_amp bias tia_amp adc_comparator} {list --netlist netlist/$block.spice}]
     lassign [run sizing/size.tcl --lut build/lut {*}[join $netlists] sizing/choices.tcl] status output
     list $status {*}[verdict $output]
-} -match glob -result {0 {every MOS device of sense_mirror.spice, control_amp.spice, bias.spice, tia_amp.spice has a choice, and every width is within 0.005 um of the derived one}}
+} -match glob -result {0 {every MOS device of sense_mirror.spice, control_amp.spice, bias.spice, tia_amp.spice, adc_comparator.spice has a choice, and every width is within 0.005 um of the derived one}}
 
 tcltest::cleanupTests
