@@ -1,4 +1,4 @@
-* Nantrode A2 loop gain, broken at out with Rf, Cf, sum and 2 pF in place
+* Nantrode A2 loop gain, broken at sum with the feedback network and 2 pF in place
 .include netlist/nantrode.spice
 .include benches/cell.spice
 .include benches/a2_harness.spice
@@ -12,7 +12,7 @@ xvoltage vdd ibias_v a2_harness vinject_ac=1 iinject_ac=0
 xcurrent vdd ibias_i a2_harness vinject_ac=0 iinject_ac=1
 
 .control
-save xvoltage.out xvoltage.fb v.xcurrent.vinject#branch
+save xvoltage.fb xvoltage.sum v.xcurrent.vinject#branch
 set resistances = ( 9.9e6 122.6e3 )
 source benches/measures/a2_margins.ngs
 .endc

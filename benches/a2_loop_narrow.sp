@@ -12,7 +12,7 @@ xvoltage vdd ibias_v a2_harness vinject_ac=1 iinject_ac=0 high_gain_v={vdd}
 xcurrent vdd ibias_i a2_harness vinject_ac=0 iinject_ac=1 high_gain_v={vdd}
 
 .control
-save xvoltage.out xvoltage.fb v.xcurrent.vinject#branch
+save xvoltage.fb xvoltage.sum v.xcurrent.vinject#branch
 set resistances = ( 9.9e6 490.4e3 )
 source benches/measures/a2_margins.ngs
 .endc

@@ -4,8 +4,14 @@
 .param rct=122.6k rcnt=20k
 vdd vdd 0 {vdd}
 ibias vdd ibias 250n
-vhigh_gain high_gain 0 0 $ wide range
+* high_gain at vss (wide range), from a logic output behind 1 kOhm
+vhigh_gain high_gain_src 0 0
+rhigh_gain high_gain_src high_gain 1k
 .include benches/fixture.spice
+
+* At some counter resistances of the search, gmin stepping gave up after its
+* default 10 steps and the transient op that followed landed far off target.
+.option gminsteps=50
 
 .include benches/copy_probe.spice
 .save we s ce vwe#branch
@@ -34,7 +40,7 @@ while point < 2
     let rc = rc + (v(ce) - targets[point]) / isens
     let step = step + 1
   end
-  let errors[point] = 100 * (xdut:fb#branch / isens - 1)
+  let errors[point] = 100 * (xdut:sum#branch / isens - 1)
   let misses[point] = abs(v(ce) - targets[point])
   let point = point + 1
 end

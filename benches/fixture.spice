@@ -16,5 +16,5 @@ rref_tia tia_src vref_tia 1k
 * bias current source with 100 MOhm output resistance
 rbias vdd ibias 100meg
 
-xdut vdd 0 re ce setpoint vref_tia ibias high_gain out out nantrode_core
+xdut vdd 0 re ce setpoint vref_tia ibias high_gain out sum sum nantrode_core
 cload out 0 2p

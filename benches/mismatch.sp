@@ -4,7 +4,9 @@
 .param rct=9.9e6 rcnt=20k
 vdd vdd 0 {vdd}
 ibias vdd ibias 250n
-vhigh_gain high_gain 0 0 $ wide range
+* high_gain at vss (wide range), from a logic output behind 1 kOhm
+vhigh_gain high_gain_src 0 0
+rhigh_gain high_gain_src high_gain 1k
 .include benches/fixture.spice
 
 .include benches/copy_probe.spice
@@ -24,7 +26,7 @@ foreach r 9.9e6 122.6e3
   reset
   op
   let isens = -i(vwe)
-  let copy = 100 * (xdut:fb#branch / isens - 1)
+  let copy = 100 * (xdut:sum#branch / isens - 1)
   let potential = 1000 * (v(we) - v(s) - 0.6)
   if isens gt 0
     echo "$copy_name = $&copy"

@@ -4,7 +4,9 @@
 .param rct=9.9e6 rcnt=20k high_gain_v=0
 vdd vdd 0 {vdd}
 ibias vdd ibias 250n
-vhigh_gain high_gain 0 {high_gain_v}
+* high_gain from a logic output behind 1 kOhm
+vhigh_gain high_gain_src 0 {high_gain_v}
+rhigh_gain high_gain_src high_gain 1k
 .include benches/fixture.spice
 
 .include benches/copy_probe.spice
@@ -41,7 +43,7 @@ while k < points
   reset
   op
   let isens[k] = -i(vwe)
-  let icopy[k] = xdut:fb#branch
+  let icopy[k] = xdut:sum#branch
   let vout[k] = v(out)
   let perr[k] = (v(we) - v(s) - 0.6) * 1000
   let k = k + 1

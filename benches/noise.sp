@@ -4,7 +4,9 @@
 .param rct=122.6k rcnt=20k high_gain_v=0
 vdd vdd 0 {vdd}
 ibias vdd ibias 250n
-vhigh_gain high_gain 0 {high_gain_v}
+* high_gain from a logic output behind 1 kOhm
+vhigh_gain high_gain_src 0 {high_gain_v}
+rhigh_gain high_gain_src high_gain 1k
 .include benches/fixture.spice
 
 * test current across Rct, where the sensor current flows

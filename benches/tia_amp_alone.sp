@@ -1,4 +1,4 @@
-* A2 alone: how closely sum is held at vref_tia in both ranges, and S's on-resistance
+* A2 alone: how closely sum is held at vref_tia and out follows the sensed end, in both ranges
 .param isum=60.6n high_gain_v=0
 vdd vdd 0 {vdd}
 
@@ -7,19 +7,21 @@ vref_tia tia_src 0 0.3
 rref_tia tia_src vref_tia 1k
 ibias ib 0 250n
 rbias ib 0 100meg
-vhigh_gain high_gain 0 {high_gain_v}
+* high_gain from a logic output behind 1 kOhm
+vhigh_gain high_gain_src 0 {high_gain_v}
+rhigh_gain high_gain_src high_gain 1k
 
 * the copy current, with 20 MOhm of source resistance returned to 0.3 V
 isum sum 0 dc {isum}
 rsource sum tia_src 20meg
 
-xa2 sum vref_tia out out ib high_gain vdd 0 tia_amp
+xa2 sum vref_tia out sum ib high_gain vdd 0 tia_amp
 xwire_sum sum 0 cparasitic c=30f
 xwire_out out 0 cparasitic c=40f
 cload out 0 2p
 
 .control
-save sum vref_tia out vdd xa2.tap
+save sum vref_tia out vdd xa2.junction xa2.far xa2.force
 
 * wide range to 4.895 uA, then the narrow range to 1.2235 uA
 op
@@ -43,14 +45,18 @@ foreach narrow 0 1
     let expected = 0.3 + $current * $feedback
     * out must have moved with the current, or the operating point failed
     if v(out) gt 0.2 and v(out) lt 1.0 and abs(v(out) - expected) lt 0.3
-      echo "sum_error_mv = $&error_mv"
-      let out_v = v(out)
-      echo "out_v = $&out_v"
-      * S carries the whole copy in the wide range, with tap and sum at its ends
-      if $narrow eq 0 and $current gt 1e-6
-        let switch_ohm = (v(xa2.tap) - v(sum)) / $current
-        echo "switch_on_ohm = $&switch_ohm"
+      * the sensed end: the junction in the wide range, the far end in the narrow
+      let sensed = v(xa2.junction)
+      if $narrow eq 1
+        let sensed = v(xa2.far)
       end
+      let sense_uv = abs(v(out) - sensed) * 1e6
+      let drop_mv = (v(xa2.force) - sensed) * 1000
+      let out_v = v(out)
+      echo "sum_error_mv = $&error_mv"
+      echo "sense_error_uv = $&sense_uv"
+      echo "force_drop_mv = $&drop_mv"
+      echo "out_v = $&out_v"
     else
       echo "tia_amp_alone: no operating point at $current A, narrow range $narrow"
     end

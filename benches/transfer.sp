@@ -4,7 +4,9 @@
 .param rct=9.9e6 rcnt=20k
 vdd vdd 0 {vdd}
 ibias vdd ibias 250n
-vhigh_gain high_gain 0 0 $ wide range
+* high_gain at vss (wide range), from a logic output behind 1 kOhm
+vhigh_gain high_gain_src 0 0
+rhigh_gain high_gain_src high_gain 1k
 .include benches/fixture.spice
 
 .include benches/copy_probe.spice
@@ -25,7 +27,7 @@ while k < points
   reset
   op
   let isens[k] = -i(vwe)
-  let icopy[k] = xdut:fb#branch
+  let icopy[k] = xdut:sum#branch
   let vout[k] = v(out)
   let perr[k] = (v(we) - v(s) - 0.6) * 1000
   let k = k + 1

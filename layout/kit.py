@@ -296,13 +296,15 @@ class Block:
         check_latchup(self.name, worst)
 
 
-def row(block, x, y0, groups, dummy_net, lower=None, upper=None, local=()):
+def row(block, x, y0, groups, dummy_net, lower=None, upper=None, local=(), runs="Metal2"):
     """One row of MOS units: S/D tracks below, gate bars and gate tracks above.
 
     Units in a group sit UNIT_GAP apart and share one implant box. A dummy's gate
     and strips all go to dummy_net. The tracks below (lower) and above (upper) follow
     the units from the left unless given. Nets in local join only their own strips
-    and have no strap. Returns the row's top y and right edge.
+    and have no strap. The other tracks reach their straps on Metal2, or with runs
+    "Metal4" rise at their right end to a Metal4 run, for a row left of the channel.
+    Returns the row's top y and right edge.
     """
     if lower is None:
         lower = []
@@ -394,6 +396,10 @@ def row(block, x, y0, groups, dummy_net, lower=None, upper=None, local=()):
         low, high = ends[net]
         if net in local:
             block.rect("Metal2", low - 0.145, yt - TRACK / 2, high + 0.145, yt + TRACK / 2)
+        elif runs == "Metal4":
+            block.rect("Metal2", low - 0.145, yt - TRACK / 2, high + 0.3, yt + TRACK / 2)
+            block.stack(high - 0.3, yt - TRACK / 2, high + 0.3, yt + TRACK / 2, "Metal2", "Metal4")
+            block.to_strap(net, yt, "Metal4", x_from=high - 0.3)
         else:
             block.to_strap(net, yt, "Metal2", x_from=high + 0.145)
     right = max(ox + shape["x1"] for _, shape, ox, _ in placed)

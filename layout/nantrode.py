@@ -20,7 +20,6 @@ CLEAR = 3.0             # block to the nearest channel track
 SIGNAL_WIDTH = 0.6
 SIGNAL_SPACE = 1.4      # one quiet track of space between gate and its neighbours' edges
 SUPPLY_WIDTH = 2.0      # about 12 uA flows in vdd and vss; 2 um of Metal2 carries mA
-LINK_RISE = 2.5         # out and fb joined this far above A2
 PIN_LENGTH = 2.0
 RUN_SPACE = 0.3
 
@@ -33,7 +32,7 @@ TRACKS = ["vdd", "ib_a2", "vm", "gate", "vcas", "ib_a1", "vss"]
 # block: (orientation, row, {strap label: macro net}, straps to the top edge, straps to the bottom edge)
 BLOCKS = {
     "tia_amp": ("r0", "top", {"sum": "sum", "vss": "vss", "ib": "ib_a2", "vdd": "vdd"},
-                ["out", "fb", "vref_tia", "high_gain"], []),
+                ["out", "vref_tia", "high_gain"], []),
     "control_amp": ("r0", "top", {"gate": "gate", "vm": "vm", "ib": "ib_a1", "vss": "vss", "vdd": "vdd"},
                     ["re", "setpoint"], []),
     "sense_mirror": ("r180", "bottom", {"sum": "sum", "gate": "gate", "vcas": "vcas"}, [], ["ce"]),
@@ -155,7 +154,7 @@ def main(path, folder):
         if placed[name].left < EDGE - 1e-6 or placed[name].bottom < EDGE + PIN_LENGTH - 1e-6:
             sys.exit(f"nantrode: {name} falls outside the macro")
     right = max(box.right for box in placed.values()) + EDGE
-    top_edge = max(box.top for box in placed.values()) + LINK_RISE + EDGE + PIN_LENGTH
+    top_edge = max(box.top for box in placed.values()) + EDGE + PIN_LENGTH
 
     # drops from the straps into the channel, each to its net's track
     spans = {}
@@ -203,22 +202,16 @@ def main(path, folder):
         if net in RIGHT_PINS:
             macro.pin("Metal2", right - PIN_LENGTH, track_y[net] - half, right, track_y[net] + half, net)
 
-    # out and fb joined above A2; out goes on to the top edge
-    a2 = placed["tia_amp"]
-    link_y = a2.top + LINK_RISE
-    out = straps["tia_amp"]["out"][1]
+    # fb joined to sum inside A2, across the space between the two straps where both run
     fb = straps["tia_amp"]["fb"][1]
-    macro.vertical("out", fb.left, fb.right, fb.top, link_y + SIGNAL_WIDTH / 2)
-    for strap in (fb, out):
-        macro.stack(strap.left, link_y - SIGNAL_WIDTH / 2, strap.right, link_y + SIGNAL_WIDTH / 2, "Metal2", "Metal3")
-    macro.rect("Metal2", min(fb.left, out.left), link_y - SIGNAL_WIDTH / 2, max(fb.right, out.right),
-               link_y + SIGNAL_WIDTH / 2)
+    low, high = max(a2_sum.bottom, fb.bottom), min(a2_sum.top, fb.top)
+    if high - low < 0.2:
+        sys.exit("nantrode: A2's sum and fb straps share no height for their bridge")
+    macro.vertical("sum", min(a2_sum.left, fb.left), max(a2_sum.right, fb.right), low, high)
 
     # inputs and out straight up or down to the edge
     for name, (_, _, _, up, down) in BLOCKS.items():
         for label in up:
-            if label == "fb":
-                continue
             strap = straps[name][label][1]
             macro.vertical(label, strap.left, strap.right, strap.top, top_edge)
             macro.pin("Metal3", strap.left, top_edge - PIN_LENGTH, strap.right, top_edge, label)

@@ -1,4 +1,4 @@
-# tia_amp layout: A2 with interdigitated input pair and folding sinks, the switched R1/R2 feedback and Miller capacitor
+# tia_amp layout: A2 with interdigitated input pair and folding sinks, the R1/R2 feedback with its range switches, and the Miller capacitor
 # Usage: tia_amp.py OUT.gds
 
 import sys
@@ -20,25 +20,30 @@ LONG_L = 8.66
 SEGMENTS = 3
 LONG_GAP = 1.2
 # Metal2 runs that join the inner nodes of a stack's two rows, placed from each inner strip
-JOIN_OFFSETS = {"out": 0.0, "fold_sum": -1.0, "fold_ref": 1.0}
+JOIN_OFFSETS = {"force": 0.0, "fold_sum": -1.0, "fold_ref": 1.0}
 
 # feedback: R1 and R2 in equal rhigh halves, one row between two dummies, and
 # the capacitors across them
-STRIP_W = 2.0
-R1_L = 70.41
-R2_L = 70.475
-STRIP_PITCH = 3.5
+STRIP_W = 3.0
+R1_L = 107.3
+R2_L = 107.4
+ROW_L = max(R1_L, R2_L)
+STRIP_PITCH = 4.5
 HALVES = "BBBAABBB"     # A an R1 half, B an R2 half, so that R1 and R2 share one centroid
 C1_SIDE = 25.6
 C2_SIDE = 44.3
 CC_SIDE = 48.3
 # Metal4 runs over the row's top tie, up from its top edge
-FB_RISE = 1.0
-TAP_RISE = 3.8
-SUM_RISE = 6.6
+FAR_RISE = 1.0
+JUNCTION_RISE = 3.8
+FB_RISE = 6.6
+# range switches: from C2's tabs to the switches, and from the switches to the channel
+SWITCH_GAP = 5.0
+CHANNEL_GAP = 3.0
 
-STRAP_ORDER = ["sum", "vref_tia", "fb", "vss", "high_gain", "stage", "out", "mirror", "fold_sum", "fold_ref",
-               "tail", "nbias", "ncascode", "ib", "vdd"]
+# fb beside sum, because the macro joins them across the space between the two straps
+STRAP_ORDER = ["sum", "fb", "vref_tia", "vss", "high_gain", "wide", "narrow", "junction", "far", "out", "force",
+               "stage", "mirror", "fold_sum", "fold_ref", "tail", "nbias", "ncascode", "ib", "vdd"]
 WIDE_STRAPS = {"vss": 1.6, "vdd": 1.6}
 
 
@@ -129,8 +134,8 @@ def main(path):
     ring_y0 = 0.0
     column_x = ring_x0 + TIE + TIE_GAP
     column_top, vss_strip_x = long_column(block, column_x, ring_y0 + TIE + TIE_GAP + 0.9,
-                                          [None, "out", "fold_sum", "fold_ref", "nbias", "fold_ref",
-                                           "fold_sum", "out", None])
+                                          [None, "force", "fold_sum", "fold_ref", "nbias", "fold_ref",
+                                           "fold_sum", "force", None])
     cascode = [
         [
             dummy(nmos(4, 1)), unit(nmos(4, 1), "ncascode", ["fold_sum", "mirror"]),
@@ -192,9 +197,9 @@ def main(path):
     top_a = unit(pmos(6, 8), "mirror", ["vdd", "mirror"])
     top_b = unit(pmos(6, 8), "mirror", ["vdd", "stage"])
     top_dummy = dummy(pmos(6, 8))
-    drive = unit(pmos(60, 1, 6), "stage", ["vdd", "out"] * 3 + ["vdd"])
+    drive = unit(pmos(60, 1, 6), "stage", ["vdd", "force"] * 3 + ["vdd"])
     y, top_right = row(block, pair_x, y, [[top_dummy, top_a, top_b, top_b, top_a, top_dummy], [drive]], "vdd",
-                       lower=["vdd", "mirror", "stage", "out"], upper=["mirror", "stage"])
+                       lower=["vdd", "mirror", "stage", "force"], upper=["mirror", "stage"])
     vdd_ties.append(y + TIE_GAP)
     vdd_right = max(bias_right, top_right) + TIE_GAP
     vdd_y1 = vdd_ties[1] + TIE + WELL_MARGIN
@@ -208,33 +213,32 @@ def main(path):
 
 
 def passives(block, sum_y):
-    """The feedback row with S and its inverter, C1, C2, the zero resistor and the Miller capacitor."""
-    # the sum run is level with the input pair's gate track, the row below it
-    row_l = max(R1_L, R2_L)
-    res_y0 = kit.snap(sum_y - SUM_RISE - 3.0 - row_l)
-    tie_top = res_y0 + row_l + 3.0
-    fb_y, tap_y = tie_top + FB_RISE, tie_top + TAP_RISE
+    """The feedback row, the range switches, C1, C2, the zero resistor and the Miller capacitor."""
+    # fb's run is level with the input pair's gate track, the row below it
+    res_y0 = kit.snap(sum_y - FB_RISE - 3.0 - ROW_L)
+    tie_top = res_y0 + ROW_L + 3.0
+    far_y, junction_y, fb_y = tie_top + FAR_RISE, tie_top + JUNCTION_RISE, tie_top + FB_RISE
 
-    # from the channel leftwards: S, then C2 over the row, then the zero resistor, then C1 over Cc
-    switch_x = block.strap_x[STRAP_ORDER[0]][0] - 4.5
-    c2_right = switch_x - 5.5
+    # from the channel leftwards: the switches over the fb run, then C2 over the row, then the
+    # zero resistor, then C1 over Cc
+    switch_right = block.strap_x[STRAP_ORDER[0]][0] - CHANNEL_GAP
+    switch_x = switch_right - switches_width(block)
+    c2_right = switch_x - SWITCH_GAP
     row_x = c2_right + 0.2 - (len(HALVES) + 1) * STRIP_PITCH - STRIP_W
-    risers = feedback_row(block, row_x, res_y0, tie_x1=switch_x + 3.0)
-    for net, y in (("fb", fb_y), ("tap", tap_y), ("sum", sum_y)):
-        riser(block, risers[net], res_y0 + row_l + 0.45, y)
-    tap_end = range_switch(block, switch_x, tie_top, tap_y, sum_y)
+    risers = feedback_row(block, row_x, res_y0)
+    for net, y in (("fb", fb_y), ("junction", junction_y), ("far", far_y)):
+        riser(block, risers[net], res_y0 + ROW_L + 0.45, y)
+        block.to_strap(net, y, "Metal4", x_from=risers[net] - 0.3, half=0.35)
+    range_switches(block, switch_x, fb_y + 1.0)
 
-    # sum run from R2's end past S to the strap
-    block.to_strap("sum", sum_y, "Metal4", x_from=risers["sum"] - 0.3, half=0.35)
-
-    # C2 over the row's top, its plates on the sum and tap runs
+    # C2 over the row's top, its plates on the junction and far runs
     c2 = block.device("cmim", w=kit.um(C2_SIDE), l=kit.um(C2_SIDE))
     kit.place(block.top, c2, c2_right - C2_SIDE, tie_top - 1.4)
-    cap_plates(block, c2_right, top_y=sum_y, bottom_y=tap_y, top_to=risers["sum"], bottom_to=tap_end)
+    cap_plates(block, c2_right, top_y=junction_y, bottom_y=far_y, top_to="junction", bottom_to="far")
 
     # zero resistor in two series halves, joined at the top
     zero = block.device("rppd", w="0.5u", l="70u", b=0)
-    zero_y0 = res_y0 + row_l - 70.0
+    zero_y0 = res_y0 + ROW_L - 70.0
     za, zb = row_x - 5.5, row_x - 3.0
     for xz in (za, zb):
         kit.place(block.top, zero, xz, zero_y0)
@@ -245,25 +249,25 @@ def passives(block, sum_y):
         block.stack(xz - 0.1, zero_head - 0.35, xz + 0.6, zero_head + 0.35, "Metal1", "Metal4")
     block.to_strap("stage", zero_head, "Metal4", x_from=zb + 0.25, half=0.35)
 
-    # C1 on the tap and fb runs, Cc below it with out's run under the whole row
+    # C1 on the fb and junction runs, Cc below it with force's run under the whole row
     # The column keeps 1.64 um of TopMetal1 space between C1's tab and C2's top plate.
     cap_right = min(za - 11.0, c2_right - C2_SIDE - 6.5)
     c1 = block.device("cmim", w=kit.um(C1_SIDE), l=kit.um(C1_SIDE))
     cc = block.device("cmim", w=kit.um(CC_SIDE), l=kit.um(CC_SIDE))
-    out_y = zero_head - 2.8
-    kit.place(block.top, c1, cap_right - C1_SIDE, tap_y + 1.8 - C1_SIDE)
-    kit.place(block.top, cc, cap_right - CC_SIDE, out_y - 1.5)
-    cap_plates(block, cap_right, top_y=tap_y, bottom_y=fb_y, top_to=tap_end, bottom_to="fb")
-    cap_plates(block, cap_right, top_y=zero_head, bottom_y=out_y, top_to=za + 0.25, bottom_to="out")
+    force_y = zero_head - 2.8
+    kit.place(block.top, c1, cap_right - C1_SIDE, fb_y + 1.8 - C1_SIDE)
+    kit.place(block.top, cc, cap_right - CC_SIDE, force_y - 1.5)
+    cap_plates(block, cap_right, top_y=fb_y, bottom_y=junction_y, top_to="fb", bottom_to="junction")
+    cap_plates(block, cap_right, top_y=zero_head, bottom_y=force_y, top_to=za + 0.25, bottom_to="force")
 
 
-def feedback_row(block, x0, y0, tie_x1):
+def feedback_row(block, x0, y0):
     """R1's and R2's halves in one row between two dummies, joined in the netlist's order.
 
     Strips count from 0 (the left dummy). R1 runs from fb on top of strip 5, down 5 and up 4
-    to tap. R2 runs from tap on top of 3 through 2 and 1, hops on Metal2 under the row to 6,
-    and goes through 7 and 8 to sum on top of 8. The top tie reaches right to tie_x1 to
-    serve S as well. Returns the x of the fb, tap and sum risers.
+    to the junction. R2 runs from the junction on top of 3 through 2 and 1, hops on Metal2
+    under the row to 6, and goes through 7 and 8 to the far end on top of 8. Returns the x of
+    the fb, junction and far risers.
     """
     lengths = {"A": R1_L, "B": R2_L}
     cells = {kind: block.device("rhigh", w=kit.um(STRIP_W), l=kit.um(length), b=0)
@@ -278,8 +282,8 @@ def feedback_row(block, x0, y0, tie_x1):
     # substrate ties above, below and on the left, the dummies' heads on them
     # The bottom tie reaches vss through the left side, because a run of its own
     # would land on the strap beside the ring's bottom run and clash with its vias.
-    tie_x0 = x0 - 1.8
-    block.tie(tie_x0, y0 - 3.0, xs[-1] + STRIP_W + 1.0, y0 - 2.2, "p")
+    tie_x0, tie_x1 = x0 - 1.8, xs[-1] + STRIP_W + 1.0
+    block.tie(tie_x0, y0 - 3.0, tie_x1, y0 - 2.2, "p")
     block.tie(tie_x0, row_top + 2.2, tie_x1, row_top + 3.0, "p")
     block.ring_side(tie_x0, y0 - 2.2, tie_x0 + TIE, row_top + 2.2)
     block.to_strap("vss", row_top + 2.6, "Metal1", x_from=tie_x0, half=0.2)
@@ -300,9 +304,10 @@ def feedback_row(block, x0, y0, tie_x1):
         block.stack(xs[k] + 0.7, y0 - 0.9, xs[k] + 1.3, y0 - 0.5, "Metal1", "Metal2")
     block.rect("Metal2", xs[1] + 0.7, y0 - 0.9, xs[6] + 1.3, y0 - 0.5)
 
-    # pads over the heads that leave the row, tap's in the gap between 3 and 4
-    risers = {"fb": xs[5] + STRIP_W / 2, "tap": xs[3] + (STRIP_W + STRIP_PITCH) / 2, "sum": xs[8] + STRIP_W / 2}
-    for net, k in (("fb", 5), ("tap", 3), ("sum", 8)):
+    # pads over the heads that leave the row, the junction's in the gap between 3 and 4
+    risers = {"fb": xs[5] + STRIP_W / 2, "junction": xs[3] + (STRIP_W + STRIP_PITCH) / 2,
+              "far": xs[8] + STRIP_W / 2}
+    for net, k in (("fb", 5), ("junction", 3), ("far", 8)):
         x = risers[net]
         block.rect("Metal1", x - 0.3, min(ends) + 0.15, x + 0.3, row_top + 0.9)
     return risers
@@ -315,75 +320,72 @@ def riser(block, x, y0, y1):
     block.stack(x - 0.3, y1 - 0.35, x + 0.3, y1 + 0.35, "Metal2", "Metal4")
 
 
-def range_switch(block, x, y, tap_y, sum_y):
-    """S just above the top tie at y, and above S the inverter that drives its gate.
+# range switches, all at L = 0.13 um: the force and sense transmission gates and the two
+# inverters, nMOS in one row and pMOS in the row above
+def switch_rows():
+    force_n, sense_n, logic_n = nmos(8, 0.13, 2), nmos(2, 0.13, 2), nmos(1, 0.13, 2)
+    force_p, sense_p, logic_p = pmos(16, 0.13, 4), pmos(4, 0.13, 2), pmos(2, 0.13, 2)
+    n_row = [
+        [unit(force_n, "wide", ["junction", "force", "junction"]),
+         unit(sense_n, "wide", ["junction", "out", "junction"]),
+         unit(sense_n, "narrow", ["far", "out", "far"]),
+         unit(force_n, "narrow", ["far", "force", "far"])],
+        [unit(logic_n, "high_gain", ["vss", "wide", "vss"]), unit(logic_n, "wide", ["vss", "narrow", "vss"])],
+    ]
+    p_row = [
+        [unit(force_p, "narrow", ["junction", "force", "junction", "force", "junction"]),
+         unit(sense_p, "narrow", ["junction", "out", "junction"]),
+         unit(sense_p, "wide", ["far", "out", "far"]),
+         unit(force_p, "wide", ["far", "force", "far", "force", "far"])],
+        [unit(logic_p, "high_gain", ["vdd", "wide", "vdd"]), unit(logic_p, "wide", ["vdd", "narrow", "vdd"])],
+    ]
+    return n_row, p_row
 
-    S has tap on its outer strips and sum on the middle one, each dropped from its run.
-    The gate pads are drawn here rather than by kit.row, whose bar is only as wide as the
-    fingers and holds no contact at L = 0.13 um. Returns the x where the tap run ends.
+
+def switches_width(block):
+    """Width of the wider switch row with the ties' margins, as kit.row places it."""
+    widths = []
+    for groups in switch_rows():
+        width = 0.0
+        for group in groups:
+            for part in group:
+                shape = kit.mos_geometry(block.device(part["pcell"], **part["params"]))
+                width += shape["x1"] - shape["x0"] + kit.UNIT_GAP
+            width += kit.GROUP_GAP - kit.UNIT_GAP
+        widths.append(width - kit.GROUP_GAP)
+    return max(widths) + 2 * WELL_MARGIN
+
+
+def range_switches(block, x, y):
+    """The switch rows from (x, y) up: a substrate tie, the nMOS row, and the pMOS row in its well.
+
+    Every track reaches its strap on a Metal4 run, which passes over the passives' runs
+    to the channel without meeting the device area's Metal2 tracks.
     """
-    switch = block.device("nmos", w=kit.um(12), l=kit.um(0.13), ng=2)
-    shape = kit.mos_geometry(switch)
-    ox, oy = kit.snap(x - shape["x0"]), kit.snap(y + 1.0 - shape["y0"])
-    kit.place(block.top, switch, ox, oy)
-    top = oy + shape["y1"]
-    block.n_plus.append((x, oy + shape["y0"], ox + shape["x1"], top))
-    left, middle, right = (ox + strip for strip in shape["strips"])
-    for xs in (left, right):
-        block.stack(xs - 0.145, tap_y - 0.3, xs + 0.145, tap_y + 0.3, "Metal1", "Metal4")
-    block.stack(middle - 0.145, sum_y - 0.3, middle + 0.145, sum_y + 0.3, "Metal1", "Metal4")
+    n_row, p_row = switch_rows()
+    strip_nets = ["junction", "force", "out", "far", "wide", "narrow"]
+    gates = ["wide", "narrow", "high_gain"]
+    row_x = x + WELL_MARGIN
+    right = x + switches_width(block) - WELL_MARGIN
 
-    # gate bar
-    bar0, bar1 = top + kit.BAR_GAP, top + kit.BAR_GAP + kit.BAR
-    for f0, f1, _ in shape["fingers"]:
-        block.rect("GatPoly", ox + f0, top, ox + f1, bar1)
-    g0, g1 = ox + shape["fingers"][0][0], ox + shape["fingers"][-1][1]
-    block.rect("GatPoly", g0, bar0, g1, bar1)
-    block.contacts(g0, bar0, g1, bar1)
+    block.tie(row_x, y, right, y + TIE, "p")
+    tie_run(block, "vss", right, y)
+    y += TIE + TIE_GAP
+    n_top, _ = row(block, row_x, y, n_row, "vss", lower=["vss"] + strip_nets, upper=gates, runs="Metal4")
 
-    # inverter: nMOS over the bar, pMOS over it in its own well, one gate finger through both
-    inv_x = x + 1.0
-    n_cell = block.device("nmos", w=kit.um(0.5), l=kit.um(0.13), ng=1)
-    p_cell = block.device("pmos", w=kit.um(1), l=kit.um(0.13), ng=1)
-    n_shape, p_shape = kit.mos_geometry(n_cell), kit.mos_geometry(p_cell)
-    nx, ny = kit.snap(inv_x - n_shape["x0"]), kit.snap(bar1 + 0.7 - n_shape["y0"])
-    kit.place(block.top, n_cell, nx, ny)
-    n_top = ny + n_shape["y1"]
-    block.n_plus.append((inv_x, ny + n_shape["y0"], nx + n_shape["x1"], n_top))
-    px, py = kit.snap(inv_x - p_shape["x0"]), kit.snap(n_top + 0.7 - p_shape["y0"])
-    kit.place(block.top, p_cell, px, py)
-    p_bottom, p_top = py + p_shape["y0"], py + p_shape["y1"]
-    f0, f1, _ = n_shape["fingers"][0]
-    block.rect("GatPoly", nx + f0, n_top, nx + f1, p_bottom)
+    well_y0 = n_top + 1.0
+    n_tie_y = well_y0 + WELL_MARGIN
+    block.tie(row_x, n_tie_y, right, n_tie_y + TIE, "n")
+    tie_run(block, "vdd", right, n_tie_y)
+    p_top, _ = row(block, row_x, n_tie_y + TIE + TIE_GAP, p_row, "vdd", lower=["vdd"] + strip_nets, upper=gates,
+                   runs="Metal4")
+    block.rect("NWell", x, well_y0, right + WELL_MARGIN, p_top + WELL_MARGIN)
 
-    # wide: both drains down to S's bar
-    wide_x = nx + n_shape["strips"][0]
-    block.rect("Metal1", g0, bar0, wide_x + 0.08, bar1)
-    block.rect("Metal1", wide_x - 0.08, bar0, wide_x + 0.08, p_bottom + 0.1)
 
-    # sources: vss down to the top tie, vdd up to the n-tie
-    vss_x = nx + n_shape["strips"][1]
-    block.rect("Metal1", vss_x - 0.08, y - 0.1, vss_x + 0.08, ny + n_shape["y0"] + 0.1)
-    pad_y = p_top + 0.2
-    n_tie_y = pad_y + 0.8
-    vdd_x = px + p_shape["strips"][1]
-    block.rect("Metal1", vdd_x - 0.08, p_top - 0.1, vdd_x + 0.08, n_tie_y + 0.1)
-
-    # high_gain: poly pad over the pMOS, left of its finger, then a stack left of S
-    pf0, pf1, _ = p_shape["fingers"][0]
-    block.rect("GatPoly", px + pf0, p_top, px + pf1, pad_y + 0.3)
-    block.rect("GatPoly", inv_x + 0.05, pad_y, px + pf1, pad_y + 0.3)
-    block.contacts(inv_x + 0.05, pad_y, inv_x + 0.35, pad_y + 0.3)
-    block.rect("Metal1", x - 0.8, pad_y + 0.02, inv_x + 0.35, pad_y + 0.28)
-    block.stack(x - 0.8, pad_y - 0.15, x - 0.2, pad_y + 0.45, "Metal1", "Metal4")
-    block.to_strap("high_gain", pad_y + 0.15, "Metal4", x_from=x - 0.8, half=0.3)
-
-    # n-tie and well
-    block.tie(inv_x - 0.3, n_tie_y, inv_x + 1.5, n_tie_y + TIE, "n")
-    block.stack(inv_x + 0.9, n_tie_y + 0.1, inv_x + 1.5, n_tie_y + TIE - 0.1, "Metal1", "Metal4")
-    block.to_strap("vdd", n_tie_y + TIE / 2, "Metal4", x_from=inv_x + 0.9, half=0.3)
-    block.rect("NWell", inv_x - 0.6, n_top + 0.35, inv_x + 1.8, n_tie_y + TIE + 0.3)
-    return right + 0.145
+def tie_run(block, net, right, y):
+    """A tie's right end up to a Metal4 run to its strap."""
+    block.stack(right - 0.8, y + 0.1, right - 0.2, y + TIE - 0.1, "Metal1", "Metal4")
+    block.to_strap(net, y + TIE / 2, "Metal4", x_from=right - 0.8, half=0.3)
 
 
 def cap_plates(block, right, top_y, bottom_y, top_to, bottom_to):

@@ -29,34 +29,51 @@ xcasref stage ncascode fold_ref vss sg13_lv_nmos w=4u l=1u $ matches xcassum
 xtopsum mirror mirror vdd vdd sg13_lv_pmos w=12u l=8u ng=2 $ 250 nA, gm/ID 21 for 1/f, Vsg near that of xdrive
 xtopref stage mirror vdd vdd sg13_lv_pmos w=12u l=8u ng=2 $ matches xtopsum, L for gain
 
-* output stage
-xdrive out stage vdd vdd sg13_lv_pmos w=60u l=1u ng=6 $ weak inversion, saturated at 0.13 V and 5.5 uA
-xsinka out nbias sinkb vss sg13_lv_nmos w=5.46u l=8.66u ng=2 $ 500 nA class-A load, 26 um in all
+* output stage, on force, which reaches the feedback through the force switches
+xdrive force stage vdd vdd sg13_lv_pmos w=60u l=1u ng=6 $ weak inversion, saturated at 0.13 V and 5.5 uA
+xsinka force nbias sinkb vss sg13_lv_nmos w=5.46u l=8.66u ng=2 $ 500 nA class-A load, 26 um in all
 xsinkb sinkb nbias sinkc vss sg13_lv_nmos w=5.46u l=8.66u ng=2 $ segment
 xsinkc sinkc nbias vss vss sg13_lv_nmos w=5.46u l=8.66u ng=2 $ segment
 
 * compensation
 xzero stage zero vss rppd w=0.5u l=140u $ 71 kOhm, above 1/gm of xdrive
-xcomp zero out cap_cmim w=48.3u l=48.3u $ 3.5 pF, loop unity gain near 0.37 MHz
+xcomp zero force cap_cmim w=48.3u l=48.3u $ 3.5 pF, loop unity gain near 0.37 MHz
 
-* feedback, from fb, which the top ties to out: R1 then R2, in equal
-* 2 um x 70.5 um rhigh halves (141 um2 each) drawn in one row, so that the
-* range ratio is set by matching
-xr1a fb r1_mid vss rhigh w=2u l=70.41u $ R1 half, 49.95 kOhm, S's 95 Ohm at typical taken off
-xr1b r1_mid tap vss rhigh w=2u l=70.41u $ R1 half
-xr2a tap r2_1 vss rhigh w=2u l=70.475u $ R2 half, 50.00 kOhm at typical with heads
-xr2b r2_1 r2_2 vss rhigh w=2u l=70.475u $ R2 half
-xr2c r2_2 r2_3 vss rhigh w=2u l=70.475u $ R2 half
-xr2d r2_3 r2_4 vss rhigh w=2u l=70.475u $ R2 half
-xr2e r2_4 r2_5 vss rhigh w=2u l=70.475u $ R2 half
-xr2f r2_5 sum vss rhigh w=2u l=70.475u $ R2 half
-xc1 tap fb cap_cmim w=25.6u l=25.6u $ C1, 1 pF, zero on the R1 pole of sum
-xc2 sum tap cap_cmim w=44.3u l=44.3u $ C2, 3 pF, from the narrow-range loop at fast_hot
+* feedback from fb, which the top ties to sum: R1 to the junction, then R2
+* to the far end, in 3 um x 107 um rhigh halves (322 um2 each) drawn in one
+* row, so that the range ratio is set by matching. 2 um halves left the
+* ratio's 3 sigma near its limit, since the mirror's gain, which changes
+* with the current, adds its own share. R2's halves are 0.1 um longer, to
+* centre the ratio under mismatch at 4.
+xr1a fb r1_mid vss rhigh w=3u l=107.3u $ R1 half, 50.02 kOhm at typical with heads
+xr1b r1_mid junction vss rhigh w=3u l=107.3u $ R1 half
+xr2a junction r2_1 vss rhigh w=3u l=107.4u $ R2 half, 50.07 kOhm
+xr2b r2_1 r2_2 vss rhigh w=3u l=107.4u $ R2 half
+xr2c r2_2 r2_3 vss rhigh w=3u l=107.4u $ R2 half
+xr2d r2_3 r2_4 vss rhigh w=3u l=107.4u $ R2 half
+xr2e r2_4 r2_5 vss rhigh w=3u l=107.4u $ R2 half
+xr2f r2_5 far vss rhigh w=3u l=107.4u $ R2 half
+xc1 fb junction cap_cmim w=25.6u l=25.6u $ C1, 1 pF, zero on the R1 pole of sum
+xc2 junction far cap_cmim w=44.3u l=44.3u $ C2, 3 pF, from the narrow-range loop at fast_hot
 
-* range switch at the sum end, where both terminals stay at vref_tia. On,
-* its gate passes 0.8 nA into sum at fast_hot, and narrowing it trades that
-* for on-resistance one for one.
-xswitch tap wide sum vss sg13_lv_nmos w=12u l=0.13u ng=2 $ 180 Ohm on at slow_cold, 95 Ohm at typical
-xinvp wide high_gain vdd vdd sg13_lv_pmos w=1u l=0.13u $ logic inverter, ns edge on S's gate
-xinvn wide high_gain vss vss sg13_lv_nmos w=0.5u l=0.13u $ logic inverter
+* range switches at out's level, as transmission gates. The force switches
+* carry the feedback current from force to the junction (wide range) or the
+* far end (narrow range), and the sense switches take out from the same end
+* with no DC current, so no on-resistance enters the transfer. Every gate
+* and channel current lands on a node that A2 forces, except the off pair at
+* the junction in the narrow range.
+xforcewiden force wide junction vss sg13_lv_nmos w=8u l=0.13u ng=2 $ 4.1 kOhm at worst, near 0.55 V at slow_cold
+xforcewidep force narrow junction vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ carries the top of the range
+xforcenarrown force narrow far vss sg13_lv_nmos w=8u l=0.13u ng=2 $ as the wide pair
+xforcenarrowp force wide far vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ as the wide pair
+xsensewiden out wide junction vss sg13_lv_nmos w=2u l=0.13u ng=2 $ 22 kOhm at worst into 2 pF, pole at 3.6 MHz
+xsensewidep out narrow junction vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ pair of xsensewiden
+xsensenarrown out narrow far vss sg13_lv_nmos w=2u l=0.13u ng=2 $ as the wide pair
+xsensenarrowp out wide far vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ as the wide pair
+
+* range logic: wide is high with high_gain at vss
+xwidep wide high_gain vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ ns edge into four gates, two fingers for a gate contact
+xwiden wide high_gain vss vss sg13_lv_nmos w=1u l=0.13u ng=2 $ logic inverter
+xnarrowp narrow wide vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ ns edge into four gates
+xnarrown narrow wide vss vss sg13_lv_nmos w=1u l=0.13u ng=2 $ logic inverter
 .ends tia_amp

@@ -11,15 +11,15 @@ xvoltage vdd ibias_v a2_harness vinject_ac=1 iinject_ac=0
 xcurrent vdd ibias_i a2_harness vinject_ac=0 iinject_ac=1
 
 .control
-save xvoltage.out xvoltage.fb v.xcurrent.vinject#branch
+save xvoltage.fb xvoltage.sum v.xcurrent.vinject#branch
 
 * the a2_loop bench's two ends of the range, one file an Rct
 foreach r 9.9e6 122.6e3
   alterparam rct = $r
   reset
   ac dec 40 1 1g
-  let driver_v = v(xvoltage.out)
-  let load_v = v(xvoltage.fb)
+  let driver_v = v(xvoltage.fb)
+  let load_v = v(xvoltage.sum)
   let driver_i = -i(v.xcurrent.vinject)
   let load_i = driver_i + 1
   source benches/measures/double_injection.ngs

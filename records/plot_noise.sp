@@ -4,7 +4,9 @@
 .param rct=122.6k rcnt=20k
 vdd vdd 0 {vdd}
 ibias vdd ibias 250n
-vhigh_gain high_gain 0 0 $ wide range
+* high_gain at vss (wide range), from a logic output behind 1 kOhm
+vhigh_gain high_gain_src 0 0
+rhigh_gain high_gain_src high_gain 1k
 .include benches/fixture.spice
 
 * the noise bench's test current across Rct

@@ -5,12 +5,14 @@
 vdd vdd 0 {vdd}
 ibias vdd ibias 250n
 
-* 1 ns edges on high_gain; the operating points take the dc value instead
-vhigh_gain high_gain 0 dc {high_gain_v} pulse(0 {vdd} 20u 1n 1n 50u 200u)
+* high_gain from a logic output with 5 ns edges behind 1 kOhm; the operating
+* points take the dc value instead
+vhigh_gain high_gain_src 0 dc {high_gain_v} pulse(0 {vdd} 20u 5n 5n 50u 200u)
+rhigh_gain high_gain_src high_gain 1k
 .include benches/fixture.spice
 
 .control
-save we s out vdd xdut.sum
+save we s out vdd sum
 
 * settled out in each range
 op
@@ -28,7 +30,7 @@ reset
 
 tran 5n 121u
 let potential_mv = (v(we) - v(s) - 0.6) * 1000
-let sum_v = v(xdut.sum)
+let sum_v = v(sum)
 let out_v = v(out)
 let time_us = time * 1e6
 

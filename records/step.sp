@@ -5,7 +5,9 @@
 .param closed_before=0 closed_after=1
 vdd vdd 0 {vdd}
 ibias vdd ibias 250n
-vhigh_gain high_gain 0 0 $ wide range
+* high_gain at vss (wide range), from a logic output behind 1 kOhm
+vhigh_gain high_gain_src 0 0
+rhigh_gain high_gain_src high_gain 1k
 .include benches/fixture.spice
 
 * bench switch across the cell, outside the IP: 124.14 kOhm in parallel with

@@ -102,7 +102,16 @@ device xtopref  pmos -block tia_amp -l 8 -i 250e-9 -vds 0.4 -of xtopsum -ratio 1
 device xdrive pmos -block tia_amp -l 1 -i 5.4e-6 -vds 0.12 -corner slow_cold -jd 9e-8 ;# weak inversion, low Vdsat
 device xsink  nmos -block tia_amp -l 8.66 -stack 3 -i 500e-9 -vds 0.3 -of xfoldsum -ratio 1 ;# class-A load, 1:1
 
-# tia_amp range switch and its driver
-device xswitch nmos -block tia_amp -l 0.13 -i 3.1314e-4 -vds 0.05 -corner slow_cold -vgs 0.78 ;# 160 Ohm at 50 mV before body effect
-device xinvp   pmos -block tia_amp -l 0.13 -i 12e-6 -vds 0.6 -w 1 ;# ns edge into S's gate
-device xinvn   nmos -block tia_amp -l 0.13 -i 12e-6 -vds 0.6 -w 0.5 ;# ns edge into S's gate
+# tia_amp range switches, transmission gates at out's level, and their logic
+device xforcewiden    nmos -block tia_amp -l 0.13 -i 1.5e-6 -vds 0.05 -corner slow_cold -w 8 ;# 4.1 kOhm at worst, near 0.55 V at slow_cold
+device xforcewidep    pmos -block tia_amp -l 0.13 -i 1.5e-6 -vds 0.05 -corner slow_cold -w 16 ;# pair of xforcewiden
+device xforcenarrown  nmos -block tia_amp -l 0.13 -i 0.4e-6 -vds 0.05 -corner slow_cold -w 8 ;# as xforcewiden
+device xforcenarrowp  pmos -block tia_amp -l 0.13 -i 0.4e-6 -vds 0.05 -corner slow_cold -w 16 ;# as xforcewidep
+device xsensewiden    nmos -block tia_amp -l 0.13 -i 0.1e-6 -vds 0.05 -corner slow_cold -w 2 ;# 22 kOhm at worst into 2 pF
+device xsensewidep    pmos -block tia_amp -l 0.13 -i 0.1e-6 -vds 0.05 -corner slow_cold -w 4 ;# pair of xsensewiden
+device xsensenarrown  nmos -block tia_amp -l 0.13 -i 0.1e-6 -vds 0.05 -corner slow_cold -w 2 ;# as xsensewiden
+device xsensenarrowp  pmos -block tia_amp -l 0.13 -i 0.1e-6 -vds 0.05 -corner slow_cold -w 4 ;# as xsensewidep
+device xwidep   pmos -block tia_amp -l 0.13 -i 12e-6 -vds 0.6 -w 2 ;# ns edge into four switch gates
+device xwiden   nmos -block tia_amp -l 0.13 -i 12e-6 -vds 0.6 -w 1 ;# ns edge into four switch gates
+device xnarrowp pmos -block tia_amp -l 0.13 -i 12e-6 -vds 0.6 -w 2 ;# ns edge into four switch gates
+device xnarrown nmos -block tia_amp -l 0.13 -i 12e-6 -vds 0.6 -w 1 ;# ns edge into four switch gates

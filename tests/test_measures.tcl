@@ -393,7 +393,7 @@ test source-script-header {every measure starts with *ng_script} -body {
 test source-keeps-circuit {the caller's circuit still runs after each measure} -body {
     set printed [figures [ngspice tests/cases/source_keeps_circuit.sp]]
     list [values $printed measured] [values $printed middle_v]
-} -result {{0 0 0 0} {1 1 1 1}}
+} -result {{0 0 0 0 0} {1 1 1 1 1}}
 
 # Copy shift at compliance
 
@@ -557,6 +557,43 @@ test range-change-run-end {the same, with the window ending at the last time poi
 
 test range-change-missing-vector {no sum_v, no figure} -body {
     set output [ngspice tests/cases/range_change_missing.sp]
+    list [figures $output] [regexp -line {^measured 0$} $output]
+} -result {{} 1}
+
+# Overrange recovery
+
+proc recovery_values {output} {
+    return [values [figures $output] recovery_us]
+}
+
+test recovery-down {from the rail down, through the band and under it: in for good 11.52 us after the change} -body {
+    set printed [clean_figures tests/cases/recovery_down.sp]
+    near [figure $printed recovery_us] 11.52 0.05
+} -result ok
+
+test recovery-up {from below, ringing out of the band once: in for good 6.9 us after the change} -body {
+    set printed [clean_figures tests/cases/recovery_up.sp]
+    near [figure $printed recovery_us] 6.9 0.05
+} -result ok
+
+test recovery-inside {an out inside the band from the change on recovers at 0, with no failed meas} -body {
+    set printed [clean_figures tests/cases/recovery_inside.sp]
+    figure $printed recovery_us
+} -result 0
+
+test recovery-unsettled {out outside its band at the end of the window prints no figure} -body {
+    set output [ngspice tests/cases/recovery_unsettled.sp]
+    list [recovery_values $output] [regexp -line {^measured 0$} $output] \
+        [regexp -line {^recovery: out not within} $output]
+} -result {{} 1 1}
+
+test recovery-run-end {the same, with the window ending at the last time point} -body {
+    set output [ngspice tests/cases/recovery_run_end.sp]
+    list [recovery_values $output] [regexp -line {^measured 0$} $output]
+} -result {{} 1}
+
+test recovery-missing-vector {no out_v, no figure} -body {
+    set output [ngspice tests/cases/recovery_missing.sp]
     list [figures $output] [regexp -line {^measured 0$} $output]
 } -result {{} 1}
 

@@ -14,14 +14,16 @@ rbias ib 0 100meg
 isum sum 0 dc {isum}
 rsource sum tia_src 20meg
 
-vhigh_gain high_gain 0 {high_gain_v}
-xa2 sum vref_tia out out ib high_gain vdd 0 tia_amp
+* high_gain from a logic output behind 1 kOhm
+vhigh_gain high_gain_src 0 {high_gain_v}
+rhigh_gain high_gain_src high_gain 1k
+xa2 sum vref_tia out sum ib high_gain vdd 0 tia_amp
 xwire_sum sum 0 cparasitic c=30f
 xwire_out out 0 cparasitic c=40f
 cload out 0 2p
 
-* current out of sum, on the instance's pin, which survives extraction
-.probe I(xa2:1)
+* current out of fb, on the instance's pin, which survives extraction
+.probe I(xa2:4)
 .save out vref_tia
 
 .control
@@ -32,7 +34,7 @@ while k < points
   alterparam isum = $&current
   reset
   op
-  let copied = -xa2:sum#branch
+  let copied = -xa2:fb#branch
   let out_v = v(out)
   let reference = v(vref_tia)
   echo "a2_point $&copied $&out_v $&reference"

@@ -4,7 +4,9 @@
 .csparam last_rct={last_rct}
 vdd vdd 0 {vdd}
 ibias vdd ibias 250n
-vhigh_gain high_gain 0 {high_gain_v}
+* high_gain from a logic output behind 1 kOhm
+vhigh_gain high_gain_src 0 {high_gain_v}
+rhigh_gain high_gain_src high_gain 1k
 
 .save we s out vwe#branch
 

@@ -5,7 +5,7 @@ rbottom middle 0 2e3
 
 .control
 set num_threads=1
-foreach measure fit.ngs phase_margin.ngs double_injection.ngs settle.ngs
+foreach measure fit.ngs phase_margin.ngs double_injection.ngs settle.ngs recovery.ngs
   op
   let measured = -1
   source benches/measures/$measure
