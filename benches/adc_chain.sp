@@ -28,9 +28,9 @@ vcm_src vcm_src 0 0.625
 rcm vcm_src vcm 1k
 vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clk_src clk 1k
-vrst rst_src 0 pwl(0 0 2.2u 0 2.205u {vdd})
+vrst rst_src 0 pwl(0 0 0.7u 0 0.705u {vdd})
 rrst rst_src rst_n 1k
-vstart start_src 0 pwl(0 0 5.3u 0 5.305u {vdd} 8.3u {vdd} 8.305u 0)
+vstart start_src 0 pwl(0 0 3.3u 0 3.305u {vdd} 6.3u {vdd} 6.305u 0)
 rstart start_src start 1k
 vrequest request_src 0 {narrow * vdd}
 rrequest request_src high_gain_req 1k
@@ -43,7 +43,7 @@ cadc_high_gain adc_high_gain 0 10f
 
 .control
 save out we s xadc.sample done code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-tran 10n 24u
+tran 50n 20u
 let potential = (v(we) - v(s) - 0.6) * 1000
 let potential_low = vecmin(potential)
 let potential_high = vecmax(potential)

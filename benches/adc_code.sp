@@ -14,9 +14,9 @@ rcm vcm_src vcm 1k
 * clock, reset and start with 5 ns edges through 1 kOhm
 vclk clk_src 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clk_src clk 1k
-vrst rst_src 0 pwl(0 0 2.2u 0 2.205u {vdd})
+vrst rst_src 0 pwl(0 0 0.7u 0 0.705u {vdd})
 rrst rst_src rst_n 1k
-vstart start_src 0 pwl(0 0 5.3u 0 5.305u {vdd} 8.3u {vdd} 8.305u 0)
+vstart start_src 0 pwl(0 0 3.3u 0 3.305u {vdd} 6.3u {vdd} 6.305u 0)
 rstart start_src start 1k
 vrequest request_src 0 0
 rrequest request_src high_gain_req 1k
@@ -33,7 +33,7 @@ xadc out vrefl vrefh vcm clk rst_n start high_gain_req
 
 .control
 save in_src vdd vrefh vrefl vcm vdd#branch vrefh_src#branch vrefl_src#branch vcm_src#branch done code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-tran 10n 24u
+tran 50n 20u
 let done_at = -1
 meas tran done_at when v(done)=0.6 rise=1
 if done_at > 0
@@ -57,15 +57,15 @@ else
 end
 
 * Analog power at 2 kS/s: the power into the supply and reference pins while
-* the array tracks (3 to 5 us), and one conversion's energy above it (5 to
-* 23 us, start to the array back on vin)
+* the array tracks (1 to 3 us), and one conversion's energy above it (3 to
+* 19.5 us, start to the array back on vin)
 let pins = -(v(vdd) * vdd#branch + v(vrefh) * vrefh_src#branch + v(vrefl) * vrefl_src#branch + v(vcm) * vcm_src#branch)
 let idle = -1
 let spent = -1
-meas tran idle avg pins from=3u to=5u
-meas tran spent integ pins from=5u to=23u
+meas tran idle avg pins from=1u to=3u
+meas tran spent integ pins from=3u to=19.5u
 if idle > -1 and spent > -1
-  let conversion = spent - idle * 18u
+  let conversion = spent - idle * 16.5u
   let power = (idle + conversion * 2000) * 1e6
   let energy = conversion * 1e12
   echo "conversion_pj = $&energy"

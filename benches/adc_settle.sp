@@ -53,7 +53,7 @@ foreach way 1 2
     alterparam from = 1
   end
   reset
-  tran 10u $&stop
+  tran 2u $&stop
   let potential = (v(we) - v(s) - 0.6) * 1000
   let potential_low = min(potential_low, vecmin(potential))
   let potential_high = max(potential_high, vecmax(potential))

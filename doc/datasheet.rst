@@ -36,13 +36,11 @@ Block diagram
                                                                   M2      vss
                                                                    |
                                                  sense_mirror     MC2 -- sum
-              vref_tia 0.3 V --(+) A2 --+-- out
-                             sum (-)    |
-                                        +--[ R1 100k || C1 1p ]-- tap
-                                                                   |
-                                                                   +--[ R2 300k || C2 3p ]--+
-                                                                   +--------- S ------------+-- sum
-                               high_gain --> inverter --> S's gate (S on with high_gain at vss)
+              vref_tia 0.3 V --(+) A2 -- force --+--[F wide]---- junction --[S wide]--+
+                             sum (-)             +--[F narrow]-- far ------[S narrow]--+-- out
+     sum --+--[ R1 100k || C1 1p ]-- junction --[ R2 300k || C2 3p ]-- far
+           (R1's end fb is tied to sum in the macro; F force and S sense switches are
+            transmission gates, F and S wide on with high_gain at vss)
      ibias 250 nA --> bias: plain mirrors to A1 and A2, vm replica,
                       vcas branch (xm3 1:8 sense, xmc5 cascode replica, xm4 triode replica)
 
@@ -107,16 +105,15 @@ at the others.
 .. include:: ../records/results.rst
 
 Every binding row is met at every corner on the extracted core, with
-high_gain at vss. The mismatch rows read -1.22 to +1.27 % (copy at
-60.6 nA), -0.51 to +0.61 % (copy at 4.895 uA), +1.4 to +4.8 mV (potential
-at 60.6 nA) and -5.2 to -1.7 mV (potential at 4.895 uA). The noise stretch
-row is met (0.28 nA rms at fast_hot). The stretch row on the copy error at
-60.6 nA is missed at fast_hot, at 1.08 % against 0.5 %, though it was met
-at 0.19 % before the narrow range was added. The range switch S is on in
-the wide range with its gate at vdd, and at 70 C and 1.32 V it passes
-0.8 nA of gate current into sum, which A2 returns through R1. That is an
-offset of 0.8 nA at the input, which does not change the gain or the
-linearity (design notes, section "S's gate current in the wide range").
+high_gain at vss. The mismatch rows read -1.10 to +1.39 % (copy at
+60.6 nA), -0.51 to +0.61 % (copy at 4.895 uA), +1.4 to +4.7 mV (potential
+at 60.6 nA) and -5.1 to -1.7 mV (potential at 4.895 uA). The stretch rows
+on the copy error and on the noise are met: 0.19 % at 60.6 nA and
+0.27 nA rms, both at fast_hot. The copy-error stretch row was missed
+(1.08 %) while a range switch sat on sum, whose gate current at 70 C and
+1.32 V A2 returned through R1. The range switches now sit at out's end of
+the feedback, where no gate current reaches sum (design notes, section
+"S's gate current in the wide range").
 
 Our own row ``compliance_saturation`` is missed: with ce forced to 0.25 V
 at 4.895 uA and slow_cold the copy moves by 0.060 % against the 0.04 % that
@@ -167,35 +164,48 @@ is largest there (133 kOhm, 0.947 V out). That leaves 133 mV to the
 Narrow range
 ------------
 
-With high_gain at vdd the inverter inside A2 turns the switch S off, and
-R2 (300 kOhm) joins R1 in A2's feedback, with C2 (3 pF) across it. A sensor
-whose current stays below 1.2235 uA then fills the same 0.49 V above
-0.3 V as the wide range does at 4.895 uA, so the output's headroom and the
-converter that follows see the same swing. The lowest current stays at
-60.6 nA in both ranges. R1 and R2 are eight equal rhigh halves of 2 um by
-70.5 um in one row, so the range ratio is set by matching. S sits at the
-sum end, where both of its terminals stay at 0.3 V, so its on-resistance
-is a fixed series term that R1's length absorbs at typical and that
-lowers the ratio by about 0.1 %.
+With high_gain at vdd, A2's output reaches R2's far end instead of the
+junction of R1 and R2, so R2 (300 kOhm) joins R1 in A2's feedback, with C2
+(3 pF) across it. A sensor whose current stays below 1.2235 uA then fills
+the same 0.49 V above 0.3 V as the wide range does at 4.895 uA, so the
+output's headroom and the converter that follows see the same swing. The
+lowest current stays at 60.6 nA in both ranges. R1 and R2 are eight equal
+rhigh halves of 3 um by 107 um in one row, so the range ratio is set by
+matching.
+
+A2's output stage drives its own node, force, which reaches the junction
+(wide range) or the far end (narrow range) through a force switch, and
+out is taken from the same end through a sense switch that carries no DC
+current. All four switches are transmission gates at out's level, so
+their on-resistance stays out of the transfer and their gate and channel
+currents land on nodes that A2 forces. In the narrow range only the off
+pair at the junction reaches sum, through R1, with a few pA. The force
+switches (8/0.13 um nMOS with 16/0.13 um pMOS) have 4.1 kOhm at worst near
+0.55 V at slow_cold, and their drop of 1.55 mV at 4.895 uA comes off out's
+headroom. The sense switches (2/0.13 um with 4/0.13 um) put a pole at
+3.6 MHz with the 2 pF load, far above A2's crossover near 0.4 MHz. The
+range logic is two inverters, high_gain to wide to narrow.
 
 The rows of the narrow range are our own, in ``signoff/nantrode.toml``,
 and their figures at each corner are in the results table above
 (``narrow_*``, ``range_*``, ``overrange_potential`` and ``model_narrow``).
 The worst figures on the extracted core are a transimpedance of
-399.6 kOhm at typical, a range ratio of 3.9956 (slow_cold) and 3.969 to
-4.023 at 3 sigma under mismatch, a nonlinearity of 0.011 % FS, noise of
-0.156 nA rms at 1.2235 uA, an A2 margin of 51.9 deg (fast_hot) and a
+400.2 kOhm at typical, a range ratio of 4.0013 (slow_cold) and 3.979 to
+4.027 at 3 sigma under mismatch, a nonlinearity of 0.011 % FS, noise of
+0.156 nA rms at 1.2235 uA, an A2 margin of 51.1 deg (fast_hot) and a
 potential error of -4.2 mV with 4.895 uA in the narrow range, where out
-sits at the rail and the copy is lost but A1 still holds the cell.
+sits at the rail and the copy is lost but A1 still holds the cell. After
+a change back to the wide range from there, out comes within 0.5 % FS of
+its wide-range value in 11.8 to 20.2 us (overrange, limit 50 us): A2
+slews for about 6 us, and A1 restoring M1's gate after M2's change of
+state takes the rest.
 
 A range change moves out by 0.3 V at 1 uA. The range-change bench switches
-high_gain with 1 ns edges, wide to narrow and back, and out settles to
-0.5 % of full scale within 6.4 us at slow_cold and faster elsewhere. When
-S closes, sum jumps by up to 0.30 V as C1 shares its charge with the sum
-node, and out goes at most 5 mV past its new value. The potential error
-does not move by more than 0.1 mV, because A1 and the sink do not depend
-on sum. The plot and the record come from ``make range_change`` on the
-extracted core.
+high_gain through 1 kOhm with 5 ns edges, wide to narrow and back, and out
+settles to 0.5 % of full scale within 6.2 us at slow_cold and faster
+elsewhere. The potential error does not move by more than 0.1 mV, because
+A1 and the sink do not depend on sum. The plot and the record come from
+``make range_change`` on the extracted core.
 
 .. image:: plots/range_change.png
 
@@ -214,20 +224,19 @@ kit's 0.005 um grid, which ``make size`` and the own tests check.
 
 .. include:: ../records/sizing.rst
 
-The range switch S (xswitch) is sized for its on-resistance at slow_cold,
-which the tia_amp configuration measures on the extracted block with
-4.895 uA through it (``switch_on_resistance``, at most 400 Ohm), and the
-rhigh halves for the range ratio's mismatch, which the narrow bench
-measures over 30 seeds at typical on the extracted core
+The range switches are sized for on-resistance at slow_cold by the same
+tables, and the tia_amp configuration holds them on the extracted block:
+out within 100 uV of the sensed end (``sense_error``, 0.035 uV) and a
+force-switch drop within 10 mV at 4.895 uA (``force_drop``, 1.55 mV). The
+rhigh halves are sized for the range ratio's mismatch, which the narrow
+bench measures over 30 seeds at typical on the extracted core
 (``range_ratio_mismatch``).
 
 ==========================================  =========  =========  =========
 Figure                                      typical    slow_cold  fast_hot
 ==========================================  =========  =========  =========
-S on-resistance (Ohm)                       94.9       179.8      72.3
-Range ratio, no mismatch                    3.9969     3.9956     3.9967
-Range ratio under mismatch, mean            3.9957
-Range ratio under mismatch, sigma (%)       0.23
+Range ratio, no mismatch                    4.0010     4.0013     4.0012
+Range ratio under mismatch, 3 sigma         3.979 to 4.027
 ==========================================  =========  =========  =========
 
 Layout
@@ -259,12 +268,13 @@ estimated wire loads between the blocks.
        centroid with dummies, Rl folded with dummy strips
      - setpoint - re with the replica diode at both ends of the range
    * - tia_amp
-     - 202.8 x 122.9
+     - 233.1 x 157.5
      - 14.7
      - input pair and folding sinks interdigitated with dummies, R1 and
        R2 as eight equal halves in one row (B B B A A B B B) on one
        centroid with dummy strips
-     - sum held at vref_tia in both ranges, S's on-resistance
+     - sum held at vref_tia in both ranges, out against the sensed end,
+       the force switch's drop
    * - bias
      - 144.1 x 38.4
      - 12.0
@@ -289,7 +299,7 @@ The four blocks are assembled into the macro ``nantrode`` by
 turned by 180 degrees and the bias block below it. The sum line runs
 straight from A2's strap into the mirror's, left of every track, and the
 gate track lies between the vm and vcas tracks, away from out and the
-supplies. The macro is 434.89 x 239.76 um, and its LEF abstract
+supplies. The macro is 465.25 x 271.89 um, and its LEF abstract
 (``layout/lef.py``, from the GDS) has the same size, with every metal
 from Metal1 to TopMetal1 inside a core 2 um from the edge as obstruction.
 It passes the kit's DRC, LVS against the ``nantrode`` subcircuit and the
@@ -303,15 +313,15 @@ on Metal2. The origin is the macro's lower left corner.
 =========  ======  ======  ===========================
 Pin        Edge    Layer   Centre (um)
 =========  ======  ======  ===========================
-vdd        right   Metal2  x = 434.89, y = 104.36
-vss        right   Metal2  x = 434.89, y = 90.96
-vref_tia   top     Metal3  x = 115.50, y = 239.76
-high_gain  top     Metal3  x = 120.50, y = 239.76
-out        top     Metal3  x = 123.30, y = 239.76
-re         top     Metal3  x = 213.16, y = 239.76
-setpoint   top     Metal3  x = 214.56, y = 239.76
-ce         bottom  Metal3  x = 144.10, y = 0
-ibias      bottom  Metal3  x = 179.40, y = 0
+vdd        right   Metal2  x = 465.25, y = 104.36
+vss        right   Metal2  x = 465.25, y = 90.96
+vref_tia   top     Metal3  x = 140.26, y = 271.89
+high_gain  top     Metal3  x = 143.86, y = 271.89
+out        top     Metal3  x = 150.86, y = 271.89
+re         top     Metal3  x = 243.52, y = 271.89
+setpoint   top     Metal3  x = 244.92, y = 271.89
+ce         bottom  Metal3  x = 167.46, y = 0
+ibias      bottom  Metal3  x = 202.76, y = 0
 =========  ======  ======  ===========================
 
 Every AC row of the potentiostat is judged on the extracted blocks with
@@ -326,20 +336,20 @@ was 20 fF and is now 30 fF, and every row was run again with it.
 =========  =================  ==============
 Net        Extracted (fF)     Estimate (fF)
 =========  =================  ==============
-gate       21.95              60
+gate       22.55              60
 vcas       10.58              30
-vm         9.42               30
-sum        9.22               30
-out, fb    9.60               40
+vm         10.00              30
+sum, fb    11.47              30
+out        1.44               40
 ce         2.60               30
-re         7.29               30
-ib_a1      16.29              20
-ib_a2      23.35              30
+re         10.86              30
+ib_a1      16.87              20
+ib_a2      26.49              30
 =========  =================  ==============
 
 The transfer of the whole extracted macro at typical, read at its pins
 (out and the current that the working electrode delivers), gives a
-transimpedance of 99.97 kOhm, a nonlinearity of 0.018 % FS and a
+transimpedance of 100.02 kOhm, a nonlinearity of 0.018 % FS and a
 potential error within -3.6 to +2.9 mV over the sweep (macro_transfer).
 
 Curves
@@ -396,16 +406,25 @@ range change took 6.4 us (ss, 0 C, 1.32 V, wcs). With ce forced to 0.25 V the co
 ss and 70 C, where the stack needs 0.34 V, against 0.060 % at slow_cold. That is far inside the 2 % of the
 compliance row, which the specification states at slow_cold.
 
+The crossings record below was made with the earlier range switch on sum,
+before the force and sense switches, and has not been run again since.
+
 .. include:: ../records/crossings.rst
    :start-line: 5
 
 Pending
 -------
 
-``signoff/pending`` lists what is not met or not built. Today it holds
-the ``compliance_saturation`` row of our own configuration, out of reach
-as stated above, with its best figure, and one row on the sign-off's DRC:
-the kit's deck does not measure the space between two wide lines, so our
-own rule check stands in for that rule (design notes, section "Own rule
-check and the kit's deck"). Every row of the specification is met, and
-every part of it is built.
+``signoff/pending`` lists what is not met or not built. For the
+potentiostat it holds the ``compliance_saturation`` row of our own
+configuration, out of reach as stated above, with its best figure, and one
+row on the sign-off's DRC: the kit's deck does not measure the space
+between two wide lines, so our own rule check stands in for that rule
+(design notes, section "Own rule check and the kit's deck"). Every row of
+the specification is met, and every part of it is built. The rest of the
+list is the following converter's (README, section "Converter"): its code
+error rows at the corners, the chain's code under mismatch, whose
+operating point fails for two of the 30 seeds, the first valid code after
+a range change on the whole chain, and the parts not built yet: the drawn
+array and comparator, the logic through the OpenROAD flow, the model and
+the planted faults of the array.

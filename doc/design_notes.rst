@@ -399,9 +399,54 @@ gate current when on. S's on-resistance and its gate current both scale
 with its gate area at minimum length, so a narrower S trades one for the
 other: by this estimate a quarter of the width would bring the copy error
 under the 0.5 % stretch row but raise the on-resistance to about 720 Ohm at slow_cold.
-We kept S at the plan's 180 Ohm. The binding copy_error_low row holds at
-1.08 % against 2 %, and the copy_error_low_stretch row, met before, is now
-missed at fast_hot.
+We kept S at the plan's 180 Ohm for that run. The binding copy_error_low
+row held at 1.08 % against 2 %, and the copy_error_low_stretch row, met
+before, was missed at fast_hot.
+
+The fix moved the switching off sum. R1 and R2 now run in series from sum
+(sum, R1, the junction, R2, the far end), and A2's output stage drives a
+node of its own, force, which reaches the junction (wide range) or the far
+end (narrow range) through a force switch. out is taken from the same end
+through a sense switch that carries no DC current. All four switches are
+transmission gates at out's level, so their on-resistance leaves the
+transfer and their gate current lands on force or on the driven end, which
+A2 forces. In the narrow range only the off pair at the junction reaches
+sum, through R1, a few pA. The copy error at 60.6 nA is 0.194 % at
+fast_hot again (``signoff run signoff/nantrode.toml``, extracted core), and
+the stretch row is met at every corner. The force switches (8/0.13 um nMOS
+with 16/0.13 um pMOS) have 4.1 kOhm at worst near 0.55 V at slow_cold, and
+their drop comes off out's headroom: 1.55 mV at 4.895 uA (tia_amp_alone,
+force_drop). The sense switches (2/0.13 um with 4/0.13 um) put a pole at
+3.6 MHz with 2 pF, far above A2's crossover near 0.4 MHz.
+
+Range ratio under mismatch with 2 um halves
+-------------------------------------------
+
+The first whole run with the force and sense switches missed
+range_ratio_mismatch at 3.945 to 4.047 on the extracted core. A trial run
+of 100 seeds put the ratio's sigma at 0.0141, of which the resistors give
+0.0115. The rest (about 0.22 % sigma, mean -0.06 %) is the mirror's gain,
+which changes with the current, since the two slopes are fitted over
+different current spans. The earlier 3.969 to 4.023 came from a kind set of
+30 seeds. R1 and R2 are now 3 um by 107 um halves, 2.25 times the area,
+with R2's halves 0.1 um longer to centre the ratio under mismatch at 4. The
+row reads 3.979 to 4.027, and the narrow margin fell by about 1 deg to
+51.1 deg at fast_hot. tia_amp grew to 233.1 um by 157.5 um.
+
+Other failures while moving the switches
+----------------------------------------
+
+At one counter resistance of the compliance search the operating point gave
+up gmin stepping, the transient operating point that followed put ce at
+0.89 V, and the search printed no figure. The compliance deck now sets
+gminsteps=50, and the figure is back at 0.0604 %. The first overrange deck
+ended its window at the run's last point, where meas fails, so the deck
+runs to 121 us. Single-finger range inverters failed LVS, because a
+0.13 um gate bar holds no contact, so they have two fingers. Overrange
+recovery is slow but inside its row: when the range changes the junction
+jumps to the rail and sum overshoots to 0.70 V, A2 slews for about 6 us,
+and A1 restoring M1's gate after M2's change of state makes the rest, about
+20 us at typical.
 
 Range switch in the decks
 -------------------------

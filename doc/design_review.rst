@@ -25,7 +25,10 @@ and A2 drawn, which ran the README's commands on a fresh clone and asked for
 the output's step response. Rows 26 to 29 come from a review of the plan for the
 whole core drawn, the narrow range and the assembled macro, by a reviewer
 who had no part in it, by hand calculation and no simulation. Row 30 came
-from the first full run with the narrow range in place.
+from the first full run with the narrow range in place. Rows 31 to 33 come
+from a review of the landed narrow range by simulation on the extracted
+core, and rows 34 to 37 from a review of the repairs and of the plan for
+the converter by a reviewer who had no part in them, by hand calculation.
 
 .. list-table::
    :header-rows: 1
@@ -326,3 +329,72 @@ from the first full run with the narrow range in place.
        1.08 % against 2 %, and its 0.5 % stretch row is missed at
        fast_hot.
      - transfer, copy_error_low and copy_error_low_stretch
+   * - 31
+     - S's gate current in the wide range (row 30) had no fix: width trades
+       on-resistance for gate current one for one.
+     - costs margin
+     - Force and sense transmission gates at out's end of R1 and of R2, so
+       every gate and channel current lands on a node that A2 forces, and
+       out is taken through a switch that carries no DC current. The copy
+       error at 60.6 nA reads 0.19 % at fast_hot, and its stretch row is
+       met at every corner. R1 and R2 grew to 3 um halves when the range
+       ratio under mismatch came to 3.945 to 4.047 with 2 um halves.
+     - transfer (copy_error_low, copy_error_low_stretch) at every corner,
+       every narrow-range row, tia_amp_alone (sum_hold, sense_error,
+       force_drop), planted fault ``narrow_c2_missing``
+   * - 32
+     - high_gain was driven from an ideal source with 1 ns edges and no
+       source impedance in the range-change bench.
+     - minor
+     - Every bench drives high_gain through 1 kOhm, with 5 ns edges where
+       it changes.
+     - every bench of ``signoff/nantrode.toml`` and of the converter
+   * - 33
+     - Overrange recovery had no row: after 4.895 uA in the narrow range a
+       change to the wide range took 12 to 24 us to bring out within
+       0.5 % FS.
+     - minor
+     - Own row at every corner, within 50 us. It reads 11.8 to 20.2 us on
+       the extracted core.
+     - overrange (overrange_recovery)
+   * - 34
+     - Out's wideband noise, folded by sampling at 2 kS/s through a wide
+       input: 2.39 mV rms to 10 MHz at 4.895 uA.
+     - blocks
+     - Anti-alias low-pass in adc_dac, two poles (10 MOhm into 8 pF, then
+       10 MOhm into 8 pF and the tracking array), since one pole near
+       470 Hz left 70 uV. Out's noise at vin is 37 uV rms and the code
+       noise 0.27 LSB rms at typical. Its leakage error at fast_hot is not
+       met yet (pending).
+     - adc_out_noise (out_noise), adc_noise (code_noise), adc_code and
+       adc_chain (code errors) at every corner
+   * - 35
+     - A start during a range change sees out between ranges and codes
+       about 1500 LSB wrong, with nothing to mark them.
+     - blocks
+     - adc_sar owns the range: a request reaches high_gain only after
+       done, each code carries its range, and valid stays low for
+       6144 cycles (vin settles to 0.5 LSB in 5.4 ms at slow_cold). The
+       chain marks the code after a start 1 us after each change not
+       valid. The first valid code on the whole chain is not simulated
+       (pending), and the settling bench stands in.
+     - adc_chain_range (range_change_valid), adc_settle
+       (settle_residual), logic bench, planted fault
+       ``sar_range_in_conversion``
+   * - 36
+     - The bottom of the span: out at 60.6 nA is 24 LSB above a 0.3 V
+       vrefl, inside the converter's offset row.
+     - costs range
+     - vrefl 0.25 V, vcm 0.625 V, vrefh 1.0 V. The chain reads code 309 at
+       60.6 nA in the wide range at typical.
+     - adc_chain (chain_code_error); the row under mismatch is pending
+   * - 37
+     - Logic power with the free-running 1 MHz clock, about 1.4 uW against
+       1 uW.
+     - costs margin
+     - The SAR gates its conversion logic and its settling counter with the
+       kit's sg13g2_lgcp_1, leaving 7 of its 66 flops on the free clock.
+       The power row from the flow's report is pending with the flow.
+     - Yosys check of two clock-gating cells (make test); flow rows
+       pending
+

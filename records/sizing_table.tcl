@@ -22,7 +22,7 @@ if {[catch {exec make -s size 2>@1} output]} {
 }
 
 # fixed columns of size.tcl's table
-set widths {12 9 4 9 9 4 6 33 8 8 9 5 5 4 5 7}
+set widths {16 15 4 9 9 4 6 33 8 8 9 5 5 4 5 7}
 set gaps   {0 1 1 1 1 1 1 2 1 1 1 1 1 1 1 1}
 proc columns {line} {
     global widths gaps

@@ -242,7 +242,7 @@ proc main {argv} {
         lassign [compare $choices $results $netlists $kit] widths problems
     }
 
-    set format "%-12s %-9s %-4s %-9s %-9s %4s %6s  %-33s %8s %8s %9s %5s %5s %4s %5s %7s"
+    set format "%-16s %-15s %-4s %-9s %-9s %4s %6s  %-33s %8s %8s %9s %5s %5s %4s %5s %7s"
     puts "W = I / (ID/W) at the table point, per segment of a stack (N x L).\
         Written W from the netlists, grid $grid um."
     puts [format $format block device type corner "N x L um" VDS "I uA" "sized for" "W um" written \

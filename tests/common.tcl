@@ -23,3 +23,20 @@ proc read_lines {path} {
     close $channel
     return $lines
 }
+
+# Merged output of one batch run. It starts in the project root, so source
+# finds benches/measures there as it does through signoff's sourcepath.
+proc ngspice {deck} {
+    catch {exec ngspice -b -n $deck 2>@1} output
+    return $output
+}
+
+# Figures of a run that must be clean, since signoff voids a run on
+# any error; each test file reads the figures its own way
+proc clean_figures {deck} {
+    set output [ngspice $deck]
+    if {[regexp -line {^\s*(Error\y.*|.* failed!)$} $output line]} {
+        error "$deck: $line"
+    }
+    return [figures $output]
+}

@@ -10,20 +10,6 @@ file delete -force $scratch
 file mkdir $scratch
 source tests/common.tcl
 
-proc ngspice {deck} {
-    catch {exec ngspice -b -n $deck 2>@1} output
-    return $output
-}
-
-# Figures of a run that must be clean, since signoff voids a run on any error
-proc clean_figures {deck} {
-    set output [ngspice $deck]
-    if {[regexp -line {^\s*(Error\y.*|.* failed!)$} $output line]} {
-        error "$deck: $line"
-    }
-    return [figures $output]
-}
-
 # Every "name = value" line that a measure echoes, in order. The meas lines
 # that ngspice prints itself are padded before the sign and left out.
 proc figures {output} {

@@ -11,22 +11,6 @@ file mkdir $scratch
 set pi [expr {acos(-1)}]
 source tests/common.tcl
 
-# Merged output of one batch run. It starts in the project root, so source
-# finds benches/measures there as it does through signoff's sourcepath.
-proc ngspice {deck} {
-    catch {exec ngspice -b -n $deck 2>@1} output
-    return $output
-}
-
-# Figures of a run that must be clean, since signoff voids a run on any error
-proc clean_figures {deck} {
-    set output [ngspice $deck]
-    if {[regexp -line {^\s*(Error\y.*|.* failed!)$} $output line]} {
-        error "$deck: $line"
-    }
-    return [figures $output]
-}
-
 # Every "name = value" line, as a flat list of names and values in order
 proc figures {output} {
     set result {}
