@@ -184,7 +184,7 @@ The rows are our own, in `signoff/nantrode_adc.toml` (kind models, the potentios
 | Logic: self-checking bench, failed checks | 0 | 0 | | logic_bench (Icarus) |
 | Logic: reset test, outputs unknown | 0 | 0 | | logic_reset (Icarus) |
 
-A conversion takes 144 pJ from the supply and references at typical, and the converter draws well under 1 nA while it tracks, so the analog power at 2 kS/s is 0.30 uW. The code error is met at typical and missed at the other two corners: at slow_cold every input reads 3 to 6 LSB high, an offset of about 0.9 mV that is not traced yet, and at fast_hot the gates of the plate switches tunnel into vin behind the filter's 20 MOhm, +5 LSB at 0.26 V and -4 LSB at 0.99 V. The first valid code after a range change is not simulated on the whole chain, which would take over 6 ms a corner; the settling bench holds vin within half an LSB of its settled value 6144 cycles after the change, which is when the logic marks codes valid again. In the narrow range out's noise at vin reads 96 uV rms at 1.2235 uA (typical, adc_out_noise), most of it in the specification's own band below 1 kHz, which no anti-alias filter removes; the rows judge the wide range, where the plan set them.
+A conversion takes 144 pJ from the supply and references at typical, and tracking between conversions takes about 4 nW, so the analog power at 2 kS/s is 0.29 to 0.30 uW over the nine inputs (adc_code). The code error is met at typical and missed at the other two corners: at slow_cold every input reads 3 to 6 LSB high, an offset of about 0.9 mV that is not traced yet, and at fast_hot the gates of the plate switches tunnel into vin behind the filter's 20 MOhm, +5 LSB at 0.26 V and -4 LSB at 0.99 V. The first valid code after a range change is not simulated on the whole chain, which would take over 6 ms a corner; the settling bench holds vin within half an LSB of its settled value 6144 cycles after the change, which is when the logic marks codes valid again. In the narrow range out's noise at vin reads 96 uV rms at 1.2235 uA (typical, adc_out_noise), most of it in the specification's own band below 1 kHz, which no anti-alias filter removes; the rows judge the wide range, where the plan set them.
 
 The SAR's self-checking bench (`logic/adc_sar_tb.sv`) converts 207 inputs against a behavioural array and comparator and makes 28,572 checks, and the reset test (`logic/adc_sar_reset_tb.sv`) samples every output from the assertion of reset on. Yosys maps the logic onto the kit's cells with two clock-gating cells and 66 flops, of which 7 run on the free clock. Two planted faults in the logic (`sar_range_in_conversion`, `sar_code_no_reset`) fail the bench and the reset test.
 
