@@ -5,10 +5,24 @@
 vdd vdd 0 {vdd}
 ibias vdd ibias 250n
 
+* The kit's MIM model puts 55 mOhm in series with each unit, so top meets
+* 4100 branches of 18 S whose currents carry a few pA of rounding. Against
+* ngspice's default current tolerance of 1 pA, Newton never settled on the
+* reset switch while the array tracked: 19 iterations a time step, 7 min for
+* one way at typical, and vin wandering by 0.5 LSB at the end. At 10 pA,
+* far below the currents that move vin here, it takes 2 iterations a step.
+.options abstol=1e-11
+
 * at 1.2235 uA, where out moves furthest, a change of range at 10 us with
-* an edge of 5 ns through 1 kOhm
-.param from=0 to=1
-vhigh_gain high_gain_src 0 pwl(0 {from * vdd} 10u {from * vdd} 10.005u {to * vdd})
+* an edge of 5 ns through 1 kOhm: way 1 from the narrow to the wide range,
+* way 2 back. With settled = 1 the source stays at the new range, for the
+* operating point that gives vin settled.
+.param way=1
+.param from={way == 1 ? 1 : 0}
+.param to={1 - from}
+.param settled=1
+.param first={settled == 1 ? to : from}
+vhigh_gain high_gain_src 0 pwl(0 {first * vdd} 10u {first * vdd} 10.005u {to * vdd})
 rhigh_gain high_gain_src high_gain 1k
 .include benches/fixture.spice
 
@@ -28,44 +42,27 @@ xdac out vin top vrefh vrefl track low low low low low low low
 xcomparator top vcm sample compare comp vdd 0 adc_comparator
 
 .control
-* Each way: the operating point in the new range gives vin settled, then the
-* change runs until the logic's SETTLE_CYCLES of 1 MHz have passed
+* The operating point in the new range gives vin settled, then the change
+* runs until the logic's SETTLE_CYCLES of 1 MHz have passed
 * (tests/test_logic.tcl holds the two equal).
 let settle = 6.144m
 let stop = 10u + settle
-let potential_low = 1e9
-let potential_high = -1e9
-foreach way 1 2
-  if $way eq 1
-    alterparam from = 1
-    alterparam to = 1
-  else
-    alterparam from = 0
-    alterparam to = 0
-  end
-  reset
-  op
-  let settled = v(vin)
-  set settled_value = "$&settled"
-  if $way eq 1
-    alterparam from = 0
-  else
-    alterparam from = 1
-  end
-  reset
-  tran 2u $&stop
-  let potential = (v(we) - v(s) - 0.6) * 1000
-  let potential_low = min(potential_low, vecmin(potential))
-  let potential_high = max(potential_high, vecmax(potential))
-  let vin_then = -1
-  meas tran vin_then find v(vin) at=$&stop
-  if vin_then > 0
-    let residual = abs(vin_then - $settled_value) / 183.1e-6
-    echo "residual_lsb = $&residual"
-  else
-    echo "adc_settle: no vin at the end of change $way"
-  end
-  destroy all
+op
+let settled = v(vin)
+set settled_value = "$&settled"
+alterparam settled = 0
+reset
+tran 2u $&stop
+let potential = (v(we) - v(s) - 0.6) * 1000
+let potential_low = vecmin(potential)
+let potential_high = vecmax(potential)
+let vin_then = -1
+meas tran vin_then find v(vin) at=$&stop
+if vin_then > 0
+  let residual = abs(vin_then - $settled_value) / 183.1e-6
+  echo "residual_lsb = $&residual"
+else
+  echo "adc_settle: no vin at the end of the change"
 end
 echo "potential_error_mv = $&potential_low"
 echo "potential_error_mv = $&potential_high"

@@ -628,6 +628,37 @@ less top. The first settling bench held the top plate at vcm through
 series with an 8.9 ms time constant and stretched vin's settling threefold;
 the bench now has the comparator with sample high.
 
+Converter: simulator tolerances
+-------------------------------
+
+The settling bench took about 15 min at typical against 1 to 2 min at the
+other corners, and read vin 0.52 LSB off its settled value at typical
+while the slowest corner read 0.08. ngspice's counts showed 19 Newton
+iterations a time step, and removing parts in turn put the cause on the
+top plate held by the reset switch: the kit's MIM model puts 55 mOhm in
+series with each unit, so top meets 4100 branches of 18 S, whose currents
+carry a few pA of rounding, and against ngspice's default current
+tolerance of 1 pA Newton never settled there. vin wandered by about
+80 uV, which is reltol times its level, and the residual was that
+wandering, not the filter. With a current tolerance of 10 pA in the
+settling deck a way takes under a minute at typical with 2 iterations a
+step, and the residual reads at most 0.20 LSB at every corner; the two
+ways are now two runs. The same tolerance for the whole converter found
+an operating point for the two mismatch samples of the whole chain that
+had none, but then one sample of the comparator's offset search and one
+of the chain stopped with their timestep too small, so it stays in the
+settling deck alone and the chain's mismatch row stays pending.
+
+ngspice lowers its truncation tolerance trtol from 7 to 1 for the whole
+circuit whenever an XSPICE device is present, and d_cosim is one, so the
+conversion decks took twice the time steps of the analog default (8154
+against 4509 for one chain conversion at 60.6 nA and typical, code 309
+against 308 with the ideal code 307). The converter's configuration sets
+ngspice's xtrtol back to 7. The group-weight bench reset the circuit for
+each of its 17 groups, re-reading the 4100 units each time; it now
+alters the sources in place, and gives the same weights to the twelfth
+digit.
+
 Converter: comparator
 ---------------------
 

@@ -374,8 +374,8 @@ the converter by a reviewer who had no part in them, by hand calculation.
      - blocks
      - adc_sar owns the range: a request reaches high_gain only after
        done, each code carries its range, and valid stays low for
-       6144 cycles, after which vin is within 0.08 LSB of its settled
-       value at slow_cold (adc_settle). The
+       6144 cycles, after which vin is within 0.20 LSB of its settled
+       value at every corner (adc_settle, both ways). The
        chain marks the code after a start 1 us after each change not
        valid. The first valid code on the whole chain is not simulated
        (pending), and the settling bench stands in.

@@ -17,8 +17,8 @@
 
 module adc_sar #(
     // clk cycles from a range change to a settled input, at least 2
-    // the settling bench finds vin within 0.1 LSB of its settled value
-    // after 6144 cycles at slow_cold, the slowest corner of the filter
+    // the settling bench finds vin within 0.2 LSB of its settled value
+    // after 6144 cycles at every corner, both ways
     parameter int SETTLE_CYCLES = 6144
 ) (
     input  logic        clk,

@@ -156,13 +156,13 @@ Each drawn block has its own configuration of kind analog (`signoff/sense_mirror
 
 A conversion opens the top-plate switch first (sample falls, the sampling instant), so its charge injection does not depend on the input, and one cycle later the bottom plates leave vin (track falls) with the MSB's segments on vrefh. Each bit is decided on a rising clock edge, the comparator fires on the falling edge, and comp is 1 when the DAC stands above the input, which clears the bit under test. After the last bit the code is latched with its range, done pulses, a pending range request reaches high_gain, and the plates go back to vin holding the last sample. The logic gives sample and track inverted and nantrode_adc takes them through inverting bridges, so that before the logic's first event the array tracks vin with the top plate at vcm.
 
-The rows are our own, in `signoff/nantrode_adc.toml` (kind models, the potentiostat's three corners), on the schematic of the converter and the extracted blocks of the potentiostat. Figures from `signoff run signoff/nantrode_adc.toml`:
+The rows are our own, in `signoff/nantrode_adc.toml` (kind models, the potentiostat's three corners), on the schematic of the converter and the extracted blocks of the potentiostat. Figures from `signoff run signoff/nantrode_adc.toml`; the code error, the whole chain's codes and potential and the settling come from `signoff sim` of those benches at all three corners after the converter's simulator settings last changed (design notes, simulator tolerances):
 
 | Row (own, converter) | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Code error, nine inputs 0.26 to 0.99 V, source behind 2 pF | within 3 LSB | -1 to +2 LSB | typical | adc_code |
-| the same at the other corners | within 3 LSB | +3 to +6 LSB, missed (pending) | slow_cold | adc_code |
-| | | -4 to +5 LSB, missed (pending) | fast_hot | adc_code |
+| Code error, nine inputs 0.26 to 0.99 V, source behind 2 pF | within 3 LSB | -1 to +1 LSB | typical | adc_code |
+| the same at the other corners | within 3 LSB | +4 to +6 LSB, missed (pending) | slow_cold | adc_code |
+| | | -5 to +4 LSB, missed (pending) | fast_hot | adc_code |
 | DNL from the transistor-level group weights | 0.5 LSB | 0.0005 LSB | fast_hot | adc_weights |
 | DNL under mismatch, mean and 3 sigma, 30 seeds | 0.9 LSB | 0.898 LSB | typical | adc_weights |
 | INL under mismatch, mean and 3 sigma, 30 seeds | 2 LSB | 0.97 LSB | typical | adc_weights |
@@ -172,19 +172,18 @@ The rows are our own, in `signoff/nantrode_adc.toml` (kind models, the potentios
 | Comparator noise, .noise over its integration time | 60 uV rms | 44.4 uV rms | fast_hot | adc_noise |
 | Code noise: the array's sampled charge and the comparator | 0.5 LSB rms | 0.31 LSB rms | fast_hot | adc_noise |
 | Out's noise at vin, .noise to 10 MHz, 4.895 uA | 50 uV rms | 34.5 uV rms | slow_cold | adc_out_noise |
-| vin settled when the logic marks codes valid again, both ways | 0.5 LSB | 0.08 LSB | slow_cold | adc_settle |
-| | | 0.52 LSB, missed (pending) | typical | adc_settle |
-| Whole chain, codes at five points, wide and narrow | within 3 LSB | 0 to +2 LSB | typical | adc_chain |
-| | | +4 to +6 LSB, missed (pending) | slow_cold | adc_chain |
+| vin settled when the logic marks codes valid again, both ways | 0.5 LSB | 0.20 LSB | slow_cold | adc_settle |
+| Whole chain, codes at five points, wide and narrow | within 3 LSB | 0 to +1 LSB | typical | adc_chain |
+| | | +3 to +6 LSB, missed (pending) | slow_cold | adc_chain |
 | Whole chain, potential during the conversions | 15 mV | +4.8 mV | fast_hot | adc_chain |
-| Whole chain, 60.6 nA under mismatch, mean less 3 sigma | at least 1 | 277 on 28 seeds, 2 seeds do not converge (pending) | typical | adc_chain |
+| Whole chain, 60.6 nA under mismatch, mean less 3 sigma | at least 1 | not measured: 2 seeds find no operating point (pending); 294 in a run with a current tolerance of 10 pA | typical | adc_chain |
 | Whole chain, start 1 us after a range change, both ways: valid | 0 | 0 | every | adc_chain_range |
 | Whole chain, potential through the range changes | 15 mV | -0.38 mV | slow_cold | adc_chain_range |
 | Analog power at 2 kS/s | 1 uW | 0.30 uW | typical | adc_code |
 | Logic: self-checking bench, failed checks | 0 | 0 | | logic_bench (Icarus) |
 | Logic: reset test, outputs unknown | 0 | 0 | | logic_reset (Icarus) |
 
-A conversion takes 144 pJ from the supply and references at typical, and tracking between conversions takes about 4 nW, so the analog power at 2 kS/s is 0.29 to 0.30 uW over the nine inputs (adc_code). The code error is met at typical and missed at the other two corners: at slow_cold every input reads 3 to 6 LSB high, an offset of about 0.9 mV that is not traced yet, and at fast_hot the gates of the plate switches tunnel into vin behind the filter's 20 MOhm, +5 LSB at 0.26 V and -4 LSB at 0.99 V. The first valid code after a range change is not simulated on the whole chain, which would take over 6 ms a corner; the settling bench holds vin within half an LSB of its settled value 6144 cycles after the change, which is when the logic marks codes valid again. In the narrow range out's noise at vin reads 96 uV rms at 1.2235 uA (typical, adc_out_noise), most of it in the specification's own band below 1 kHz, which no anti-alias filter removes; the rows judge the wide range, where the plan set them.
+A conversion takes 144 pJ from the supply and references at typical, and tracking between conversions takes about 4 nW, so the analog power at 2 kS/s is 0.29 to 0.30 uW over the nine inputs (adc_code). The code error is met at typical and missed at the other two corners: at slow_cold every input reads 4 to 6 LSB high, an offset of about 0.9 mV that is not traced yet, and at fast_hot the gates of the plate switches tunnel into vin behind the filter's 20 MOhm, +4 LSB at 0.26 V and -5 LSB at 0.99 V. The first valid code after a range change is not simulated on the whole chain, which would take over 6 ms a corner; the settling bench holds vin within half an LSB of its settled value 6144 cycles after the change, which is when the logic marks codes valid again. In the narrow range out's noise at vin reads 96 uV rms at 1.2235 uA (typical, adc_out_noise), most of it in the specification's own band below 1 kHz, which no anti-alias filter removes; the rows judge the wide range, where the plan set them.
 
 The SAR's self-checking bench (`logic/adc_sar_tb.sv`) converts 207 inputs against a behavioural array and comparator and makes 28,572 checks, and the reset test (`logic/adc_sar_reset_tb.sv`) samples every output from the assertion of reset on. Yosys maps the logic onto the kit's cells with two clock-gating cells and 66 flops, of which 7 run on the free clock. Two planted faults in the logic (`sar_range_in_conversion`, `sar_code_no_reset`) fail the bench and the reset test.
 
@@ -195,7 +194,7 @@ make            # transfer bench at typical, prints the curve's figures
 make test       # own tests of the sizing, measurement, model, rule-check and wire-load scripts, and the SAR logic's benches
 ```
 
-`make lut size` builds the gm/ID lookup tables in `build/lut` and prints each device's width, gm/ID, threshold, saturation voltage and gate capacitance from the figures in `sizing/choices.tcl`, checks every width against the netlists, and runs the gate-drive checks. `make bench BENCH=a1_loop CORNER=slow_cold` runs one bench at one corner (`make bench CONFIG=signoff/nantrode_adc.toml BENCH=adc_code` one of the converter's), `make signoff` runs the whole sign-off of the potentiostat, and `make converter` that of the converter. `make logic` runs the SAR's self-checking bench and reset test in Icarus, its Verilator lint, its Yosys check and its d_cosim smoke deck. `make model` runs the real-number model's bench. Records too long for CI are make targets whose results are committed under `records/` with the command that made them: `crossings`, `saturation`, `transimpedance`, `nodes`, `plots`, `step`, `range_change`, `sizing_table`, `results` and `model_records`. Every target that simulates builds the layouts it needs first. `.ci/run` runs `make` first on a clean clone, then builds the tables, layouts and the logic for d_cosim, runs our rule check and tests, and runs `signoff run` on every configuration in `signoff/`, side by side.
+`make lut size` builds the gm/ID lookup tables in `build/lut` and prints each device's width, gm/ID, threshold, saturation voltage and gate capacitance from the figures in `sizing/choices.tcl`, checks every width against the netlists, and runs the gate-drive checks. `make bench BENCH=a1_loop CORNER=slow_cold` runs one bench at one corner (`make bench CONFIG=signoff/nantrode_adc.toml BENCH=adc_code` one of the converter's), `make signoff` runs the whole sign-off of the potentiostat, and `make converter` that of the converter. `make logic` runs the SAR's self-checking bench and reset test in Icarus, its Verilator lint, its Yosys check and its d_cosim smoke deck. `make model` runs the real-number model's bench. Records too long for CI are make targets whose results are committed under `records/` with the command that made them: `crossings`, `saturation`, `transimpedance`, `nodes`, `plots`, `step`, `range_change`, `sizing_table`, `results` and `model_records`. Every target that simulates builds the layouts it needs first. `.ci/run` runs `make` first on a clean clone, then builds the layouts and the logic for d_cosim, starts `signoff run` on every configuration in `signoff/`, side by side, and builds the tables and runs our rule check and tests while they run.
 
 ## Tools
 
