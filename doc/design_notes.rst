@@ -654,7 +654,10 @@ circuit whenever an XSPICE device is present, and d_cosim is one, so the
 conversion decks took twice the time steps of the analog default (8154
 against 4509 for one chain conversion at 60.6 nA and typical, code 309
 against 308 with the ideal code 307). The converter's configuration sets
-ngspice's xtrtol back to 7. The group-weight bench reset the circuit for
+ngspice's xtrtol back to 7. Under it two more mismatch samples of the
+chain (seeds 11 and 27) stop with their timestep too small at a reference
+switch; that row is not measured either way, and trtol 1 would add about
+4 min to CI. The group-weight bench reset the circuit for
 each of its 17 groups, re-reading the 4100 units each time; it now
 alters the sources in place, and gives the same weights to the twelfth
 digit.

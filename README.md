@@ -176,7 +176,7 @@ The rows are our own, in `signoff/nantrode_adc.toml` (kind models, the potentios
 | Whole chain, codes at five points, wide and narrow | within 3 LSB | 0 to +1 LSB | typical | adc_chain |
 | | | +3 to +6 LSB, missed (pending) | slow_cold | adc_chain |
 | Whole chain, potential during the conversions | 15 mV | +4.8 mV | fast_hot | adc_chain |
-| Whole chain, 60.6 nA under mismatch, mean less 3 sigma | at least 1 | not measured: 2 seeds find no operating point (pending); 294 in a run with a current tolerance of 10 pA | typical | adc_chain |
+| Whole chain, 60.6 nA under mismatch, mean less 3 sigma | at least 1 | not measured: 4 of 30 seeds give no code (pending); 294 in a run with trtol 1 and a current tolerance of 10 pA | typical | adc_chain |
 | Whole chain, start 1 us after a range change, both ways: valid | 0 | 0 | every | adc_chain_range |
 | Whole chain, potential through the range changes | 15 mV | -0.38 mV | slow_cold | adc_chain_range |
 | Analog power at 2 kS/s | 1 uW | 0.30 uW | typical | adc_code |
