@@ -9,8 +9,9 @@ ibias vdd ibias 250n
 * 4100 branches of 18 S whose currents carry a few pA of rounding. Against
 * ngspice's default current tolerance of 1 pA, Newton never settled on the
 * reset switch while the array tracked: 19 iterations a time step, 7 min for
-* one way at typical, and vin wandering by 0.5 LSB at the end. At 10 pA,
-* far below the currents that move vin here, it takes 2 iterations a step.
+* one way at typical, and vin wandering by 0.5 LSB at the end. At 10 pA it
+* takes 2 iterations a step, and vin ends within 0.2 LSB of the operating
+* point at every corner.
 .options abstol=1e-11
 
 * at 1.2235 uA, where out moves furthest, a change of range at 10 us with

@@ -156,7 +156,7 @@ Each drawn block has its own configuration of kind analog (`signoff/sense_mirror
 
 A conversion opens the top-plate switch first (sample falls, the sampling instant), so its charge injection does not depend on the input, and one cycle later the bottom plates leave vin (track falls) with the MSB's segments on vrefh. Each bit is decided on a rising clock edge, the comparator fires on the falling edge, and comp is 1 when the DAC stands above the input, which clears the bit under test. After the last bit the code is latched with its range, done pulses, a pending range request reaches high_gain, and the plates go back to vin holding the last sample. The logic gives sample and track inverted and nantrode_adc takes them through inverting bridges, so that before the logic's first event the array tracks vin with the top plate at vcm.
 
-The rows are our own, in `signoff/nantrode_adc.toml` (kind models, the potentiostat's three corners), on the schematic of the converter and the extracted blocks of the potentiostat. Figures from `signoff run signoff/nantrode_adc.toml`; the code error, the whole chain's codes and potential and the settling come from `signoff sim` of those benches at all three corners after the converter's simulator settings last changed (design notes, simulator tolerances):
+The rows are our own, in `signoff/nantrode_adc.toml` (kind models, the potentiostat's three corners), on the schematic of the converter and the extracted blocks of the potentiostat. Figures from `signoff run signoff/nantrode_adc.toml` as `.ci/run` ran it on the converter's present simulator settings (design notes, simulator tolerances):
 
 | Row (own, converter) | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
