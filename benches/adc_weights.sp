@@ -36,11 +36,17 @@ xdac out vin top vrefh vrefl track seg0 seg1 seg2 seg3 seg4 seg5 seg6
 + bit0 bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 vdd 0 adc_dac
 .save top vrefh vrefl vdd
 
+.options noopiter
+
 .control
 * twelve digits, so that a segment's weight resolves a hundredth of an LSB
 set numdgt = 12
 * One group at a time on vrefh, by altering the sources, which needs no
 * reset and keeps the sample's mismatch; the last has every plate on vrefl.
+* Each AC analysis finds its own operating point first. Newton from the
+* start failed there each time before gmin stepping converged, so the deck
+* steps gmin at once: 5652 iterations in all against 17688 at typical, for
+* the same weights to the eleventh digit.
 set groups = ( seg0 seg1 seg2 seg3 seg4 seg5 seg6 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 )
 let weights = vector(17)
 op
@@ -51,7 +57,6 @@ let k = 0
 alter @vrefh_src[acmag] = 1
 foreach group $groups
   alter @v$group[dc] = $vdd_value
-  op
   ac lin 1 1k 1k
   let weights[k] = real(v(top) / v(vrefh))
   destroy
@@ -60,7 +65,6 @@ foreach group $groups
 end
 alter @vrefh_src[acmag] = 0
 alter @vrefl_src[acmag] = 1
-op
 ac lin 1 1k 1k
 let weights[16] = real(v(top) / v(vrefl))
 destroy

@@ -1,13 +1,16 @@
 * Nantrode narrow range: transfer, range ratio and overrange
 .include netlist/nantrode.spice
 .include benches/cell.spice
-.param rct=9.9e6 rcnt=20k high_gain_v=0
+* The cell's charge-transfer resistance is left open, and the sweeps of
+* benches/sensor_sweep.spice set the sensor current.
+.param rct=1e15 rcnt=20k sweep_end=122.6e3
 vdd vdd 0 {vdd}
 ibias vdd ibias 250n
 * high_gain from a logic output behind 1 kOhm
-vhigh_gain high_gain_src 0 {high_gain_v}
+vhigh_gain high_gain_src 0 0
 rhigh_gain high_gain_src high_gain 1k
 .include benches/fixture.spice
+.include benches/sensor_sweep.spice
 
 .include benches/copy_probe.spice
 .save we s out vdd vwe#branch
@@ -20,38 +23,36 @@ let isens = vector(points)
 let icopy = vector(points)
 let vout = vector(points)
 let perr = vector(points)
-let vdd_v = 0
+let wide_span = ln(122.6e3 / 9.9e6)
+let narrow_span = ln(490.4e3 / 9.9e6)
 
-* wide range first, 60.6 nA to 4.895 uA, then the narrow range to 1.2235 uA
+* wide range first, 60.6 nA to 4.895 uA, then the narrow range to 1.2235 uA.
+* Each sweep's vectors are copied element by element into the vectors
+* above, which stay in the plot that every later sweep reads.
+dc vstep 0 14 1
 let k = 0
 while k < points
-  let r = 9.9e6 * (122.6e3 / 9.9e6) ^ (k / (points - 1))
-  alterparam rct = $&r
-  reset
-  op
-  let wide_current[k] = -i(vwe)
-  let wide_out[k] = v(out)
-  let vdd_v = v(vdd)
+  let wide_current[k] = -i(vwe)[k]
+  let wide_out[k] = v(out)[k]
   let k = k + 1
 end
+let vdd_v = v(vdd)[0]
 
-alterparam high_gain_v = $&vdd_v
+alter vhigh_gain dc = $&vdd_v
+alter vspan dc = $&narrow_span
+dc vstep 0 14 1
 let k = 0
 while k < points
-  let r = 9.9e6 * (490.4e3 / 9.9e6) ^ (k / (points - 1))
-  alterparam rct = $&r
-  reset
-  op
-  let isens[k] = -i(vwe)
-  let icopy[k] = xdut:sum#branch
-  let vout[k] = v(out)
-  let perr[k] = (v(we) - v(s) - 0.6) * 1000
+  let isens[k] = -i(vwe)[k]
+  let icopy[k] = xdut:sum#branch[k]
+  let vout[k] = v(out)[k]
+  let perr[k] = (v(we)[k] - v(s)[k] - 0.6) * 1000
   let k = k + 1
 end
 
 * 4.895 uA in the narrow range, out at the rail
-alterparam rct = 122.6e3
-reset
+alter vspan dc = $&wide_span
+alter vstep dc = 14
 op
 let overrange_current = -i(vwe)
 let overrange_error = (v(we) - v(s) - 0.6) * 1000

@@ -21,7 +21,9 @@ set wide_value = "$&settled"
 destroy all
 reset
 
-tran 5n 121u
+* Steps of at most 50 ns, a quarter of a percent of the recovery time: at 5 ns
+* the recovery at typical read the same to 0.1 ns, at seven times the cost.
+tran 5n 121u 0 50n
 let out_v = v(out)
 let sum_v = v(sum)
 let change_at = 20e-6

@@ -657,10 +657,36 @@ against 308 with the ideal code 307). The converter's configuration sets
 ngspice's xtrtol back to 7. Under it two more mismatch samples of the
 chain (seeds 11 and 27) stop with their timestep too small at a reference
 switch; that row is not measured either way, and trtol 1 would add about
-4 min to CI. The group-weight bench reset the circuit for
+4 min to CI. A current tolerance of 10 pA in the chain's deck alone, with
+xtrtol at 7, gave codes for seeds 11, 24, 25 and 27 (315, 298, 313 and
+311), but seed 8 then stopped with its timestep too small at 17.1 us,
+when the latch fires on the last bit, with 0.8 mV at its input; a 20 %
+hysteresis on the logic's input bridges left that stop where it was, so
+the deck keeps ngspice's default and the row stays pending. The group-weight bench reset the circuit for
 each of its 17 groups, re-reading the 4100 units each time; it now
 alters the sources in place, and gives the same weights to the twelfth
 digit.
+
+CI time
+-------
+
+With the converter's configuration, ``.ci/run`` took 30 min 51 s on the CI
+machine, past its 30 minutes. The sign-off's run folders showed three
+costs that bought nothing. The narrow, transfer and model benches took one
+operating point for each of 15 resistances, and each began from nothing
+and stepped gmin: 31 of them made the narrow bench 52 s a run, 33 runs with
+its mismatch samples. They now sweep a conductance that stands for the
+cell's charge-transfer resistance by one DC analysis a range (each point
+starting from the one before), over the same 15 log-spaced values: 8 s a
+run, and the figures agree to the fourth digit (narrow, transfer and model
+at typical). The overrange and range-change benches ran ``tran 5n 121u``,
+whose largest step is then 5 ns, 24000 points; steps of at most 50 and
+20 ns give the same recovery and settling to 0.1 ns and 0.01 us at a
+seventh and a third of the time. The group-weight bench took an operating
+point before each AC analysis, which takes its own, and Newton from the
+start failed at each before gmin stepping converged; without the first and
+with gmin stepping at once it takes 11 s against 49 s at typical, for the
+same weights to the eleventh digit.
 
 Converter: comparator
 ---------------------

@@ -28,7 +28,9 @@ destroy all
 alterparam high_gain_v = 0
 reset
 
-tran 5n 121u
+* Steps of at most 20 ns: against 5 ns at typical, settling read the same
+* to 0.01 us and out's excursion up to 1.4 % larger, at a third of the cost.
+tran 5n 121u 0 20n
 let potential_mv = (v(we) - v(s) - 0.6) * 1000
 let sum_v = v(sum)
 let out_v = v(out)

@@ -2,7 +2,9 @@
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/cell.spice
-.param rct=9.9e6 rcnt=20k
+* The cell's charge-transfer resistance is left open, and the sweep of
+* benches/sensor_sweep.spice sets the sensor current.
+.param rct=1e15 rcnt=20k sweep_end=122.6e3
 vdd vdd 0 {vdd}
 
 * bias current with 100 MOhm output resistance, and A2's bias unit as the load of ib_a2
@@ -13,6 +15,7 @@ xload_a2 ib_a2 ib_a2 vdd vdd sg13_lv_pmos w=1u l=4u
 * cell and references as in the whole circuit's harness
 vwe we_src 0 1.0
 xcell we_src we s ce cell rct={rct} rcnt={rcnt}
+.include $ROOT/benches/sensor_sweep.spice
 vre_lead re s 0
 vsetpoint setpoint_src 0 0.4
 rsetpoint setpoint_src setpoint 1k
@@ -34,14 +37,11 @@ xwire_ib_a1 ib_a1 0 cparasitic c=20f
 
 .control
 let points = 15
+dc vstep 0 14 1
 let k = 0
 while k < points
-  let r = 9.9e6 * (122.6e3 / 9.9e6) ^ (k / (points - 1))
-  alterparam rct = $&r
-  reset
-  op
-  let sensed = -i(vwe)
-  let error_v = v(we) - v(s) - 0.6
+  let sensed = -i(vwe)[k]
+  let error_v = v(we)[k] - v(s)[k] - 0.6
   echo "a1_point $&sensed $&error_v"
   let k = k + 1
 end

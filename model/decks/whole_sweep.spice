@@ -1,7 +1,8 @@
 * The whole circuit over Rct from 9.9 MOhm to last_rct, in the range that
-* high_gain_v selects. The deck includes the netlists and benches/fixture.spice.
-.param rct=9.9e6 rcnt=20k
-.csparam last_rct={last_rct}
+* high_gain_v selects. The deck includes the netlists and benches/fixture.spice;
+* the cell's charge-transfer resistance is left open, and the sweep of
+* benches/sensor_sweep.spice sets the sensor current.
+.param rct=1e15 rcnt=20k sweep_end={last_rct}
 vdd vdd 0 {vdd}
 ibias vdd ibias 250n
 * high_gain from a logic output behind 1 kOhm
@@ -12,15 +13,12 @@ rhigh_gain high_gain_src high_gain 1k
 
 .control
 let points = 15
+dc vstep 0 14 1
 let k = 0
 while k < points
-  let r = 9.9e6 * (last_rct / 9.9e6) ^ (k / (points - 1))
-  alterparam rct = $&r
-  reset
-  op
-  let sensed = -i(vwe)
-  let out_v = v(out)
-  let error_v = v(we) - v(s) - 0.6
+  let sensed = -i(vwe)[k]
+  let out_v = v(out)[k]
+  let error_v = v(we)[k] - v(s)[k] - 0.6
   echo "whole_point $&sensed $&out_v $&error_v"
   let k = k + 1
 end
