@@ -39,6 +39,12 @@ xadc out vrefl vrefh vcm clk rst_n start high_gain_req
 + code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + range valid done adc_high_gain vdd 0 nantrode_adc
 cadc_high_gain adc_high_gain 0 10f
+* The chain's own tolerances: a current tolerance of 10 pA, as in the
+* settling deck, and ngspice's trtol of 1 for XSPICE decks in place of the
+* converter's 7. Under the converter's settings 4 of the 30 mismatch
+* samples gave no code (two without an operating point, two with their
+* timestep too small), and either change alone left one or more of them.
+.options abstol=1e-11 trtol=1
 .model adc_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/adc_sar_cosim.vvp"]
 
 .control

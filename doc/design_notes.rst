@@ -647,7 +647,7 @@ ways are now two runs. The same tolerance for the whole converter found
 an operating point for the two mismatch samples of the whole chain that
 had none, but then one sample of the comparator's offset search and one
 of the chain stopped with their timestep too small, so it stays in the
-settling deck alone and the chain's mismatch row stays pending.
+settling deck and the chain's deck (below).
 
 ngspice lowers its truncation tolerance trtol from 7 to 1 for the whole
 circuit whenever an XSPICE device is present, and d_cosim is one, so the
@@ -655,17 +655,22 @@ conversion decks took twice the time steps of the analog default (8154
 against 4509 for one chain conversion at 60.6 nA and typical, code 309
 against 308 with the ideal code 307). The converter's configuration sets
 ngspice's xtrtol back to 7. Under it two more mismatch samples of the
-chain (seeds 11 and 27) stop with their timestep too small at a reference
-switch; that row is not measured either way, and trtol 1 would add about
-4 min to CI. A current tolerance of 10 pA in the chain's deck alone, with
-xtrtol at 7, gave codes for seeds 11, 24, 25 and 27 (315, 298, 313 and
-311), but seed 8 then stopped with its timestep too small at 17.1 us,
-when the latch fires on the last bit, with 0.8 mV at its input; a 20 %
-hysteresis on the logic's input bridges left that stop where it was, so
-the deck keeps ngspice's default and the row stays pending. The group-weight bench reset the circuit for
-each of its 17 groups, re-reading the 4100 units each time; it now
-alters the sources in place, and gives the same weights to the twelfth
-digit.
+chain (seeds 11 and 27) stopped with their timestep too small at a
+reference switch, so the chain's mismatch row had no figure. A current
+tolerance of 10 pA in the chain's deck alone, with xtrtol at 7, gave codes
+for seeds 11, 24, 25 and 27 (315, 298, 313 and 311), but seed 8 then
+stopped with its timestep too small at 17.1 us, when the latch fires on
+the last bit with 0.8 mV at its input, and a 20 % hysteresis on the
+logic's input bridges left that stop where it was. The chain's deck now
+sets both its own: the current tolerance of 10 pA and trtol 1. All 45
+runs give a code (``signoff sim`` of adc_chain, every corner and the 30
+seeds), and the mismatch row reads 294 at the mean less 3 sigma against
+at least 1. The chain's codes moved by up to 2 LSB against the runs at
+trtol 7 (typical -1 to +2 against 0 to +1 LSB), so the simulator's
+tolerances alone move a code by that much. The group-weight bench reset the
+circuit for each of its 17 groups, re-reading the 4100 units each time;
+it now alters the sources in place, and gives the same weights to the
+twelfth digit.
 
 CI time
 -------

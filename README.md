@@ -173,10 +173,11 @@ The rows are our own, in `signoff/nantrode_adc.toml` (kind models, the potentios
 | Code noise: the array's sampled charge and the comparator | 0.5 LSB rms | 0.31 LSB rms | fast_hot | adc_noise |
 | Out's noise at vin, .noise to 10 MHz, 4.895 uA | 50 uV rms | 34.5 uV rms | slow_cold | adc_out_noise |
 | vin settled when the logic marks codes valid again, both ways | 0.5 LSB | 0.20 LSB | slow_cold | adc_settle |
-| Whole chain, codes at five points, wide and narrow | within 3 LSB | 0 to +1 LSB | typical | adc_chain |
-| | | +3 to +6 LSB, missed (pending) | slow_cold | adc_chain |
+| Whole chain, codes at five points, wide and narrow | within 3 LSB | -1 to +2 LSB | typical | adc_chain |
+| | | +4 to +5 LSB, missed (pending) | slow_cold | adc_chain |
+| | | 0 to +3 LSB | fast_hot | adc_chain |
 | Whole chain, potential during the conversions | 15 mV | +4.8 mV | fast_hot | adc_chain |
-| Whole chain, 60.6 nA under mismatch, mean less 3 sigma | at least 1 | not measured: 4 of 30 seeds give no code (pending); 294 in a run with trtol 1 and a current tolerance of 10 pA | typical | adc_chain |
+| Whole chain, 60.6 nA under mismatch, mean less 3 sigma, 30 seeds | at least 1 | 294 (mean 308.4, sigma 4.75) | typical | adc_chain |
 | Whole chain, start 1 us after a range change, both ways: valid | 0 | 0 | every | adc_chain_range |
 | Whole chain, potential through the range changes | 15 mV | -0.38 mV | slow_cold | adc_chain_range |
 | Analog power at 2 kS/s | 1 uW | 0.30 uW | typical | adc_code |
