@@ -175,7 +175,7 @@ The rows are our own, in `signoff/nantrode_adc.toml` (kind models, the potentios
 | vin settled when the logic marks codes valid again, both ways | 0.5 LSB | 0.20 LSB | slow_cold | adc_settle |
 | Whole chain, codes at five points, wide and narrow | within 3 LSB | -1 to +2 LSB | typical | adc_chain |
 | | | +4 to +5 LSB, missed (pending) | slow_cold | adc_chain |
-| | | 0 to +3 LSB | fast_hot | adc_chain |
+| | | missed at 60.6 nA (pending) | fast_hot | adc_chain |
 | Whole chain, potential during the conversions | 15 mV | +4.8 mV | fast_hot | adc_chain |
 | Whole chain, 60.6 nA under mismatch, mean less 3 sigma, 30 seeds | at least 1 | 294 (mean 308.4, sigma 4.75) | typical | adc_chain |
 | Whole chain, start 1 us after a range change, both ways: valid | 0 | 0 | every | adc_chain_range |
@@ -184,7 +184,7 @@ The rows are our own, in `signoff/nantrode_adc.toml` (kind models, the potentios
 | Logic: self-checking bench, failed checks | 0 | 0 | | logic_bench (Icarus) |
 | Logic: reset test, outputs unknown | 0 | 0 | | logic_reset (Icarus) |
 
-A conversion takes 144 pJ from the supply and references at typical, and tracking between conversions takes about 4 nW, so the analog power at 2 kS/s is 0.29 to 0.30 uW over the nine inputs (adc_code). The code error is met at typical and missed at the other two corners: at slow_cold every input reads 4 to 6 LSB high, an offset of about 0.9 mV that is not traced yet, and at fast_hot the gates of the plate switches tunnel into vin behind the filter's 20 MOhm, +4 LSB at 0.26 V and -5 LSB at 0.99 V. The first valid code after a range change is not simulated on the whole chain, which would take over 6 ms a corner; the settling bench holds vin within half an LSB of its settled value 6144 cycles after the change, which is when the logic marks codes valid again. In the narrow range out's noise at vin reads 96 uV rms at 1.2235 uA (typical, adc_out_noise), most of it in the specification's own band below 1 kHz, which no anti-alias filter removes; the rows judge the wide range, where the plan set them.
+A conversion takes 144 pJ from the supply and references at typical, and tracking between conversions takes about 4 nW, so the analog power at 2 kS/s is 0.29 to 0.30 uW over the nine inputs (adc_code). The code error is met at typical and missed at the other two corners: at slow_cold every input reads 4 to 6 LSB high, which moves with how ngspice holds the floating top plate through the MIM units' series resistance, so it is not shown to be the circuit's, and at fast_hot the gates of the plate switches tunnel into vin behind the filter's 20 MOhm, +4 LSB at 0.26 V and -5 LSB at 0.99 V. The first valid code after a range change is not simulated on the whole chain, which would take over 6 ms a corner; the settling bench holds vin within half an LSB of its settled value 6144 cycles after the change, which is when the logic marks codes valid again. In the narrow range out's noise at vin reads 62.4 uV rms at 1.2235 uA (narrow_vin_uv_rms, typical, adc_out_noise), most of it in the specification's own band below 1 kHz, which no anti-alias filter removes; the rows judge the wide range, where the plan set them.
 
 The SAR's self-checking bench (`logic/adc_sar_tb.sv`) converts 207 inputs against a behavioural array and comparator and makes 28,572 checks, and the reset test (`logic/adc_sar_reset_tb.sv`) samples every output from the assertion of reset on. Yosys maps the logic onto the kit's cells with two clock-gating cells and 66 flops, of which 7 run on the free clock. Two planted faults in the logic (`sar_range_in_conversion`, `sar_code_no_reset`) fail the bench and the reset test.
 
